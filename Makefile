@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, read and test the sensor channel
+# ------------------------------------------------------------------------------
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/tempsense.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+
+.PHONY: all read v0 logic test unit signoff pending clean
+
+all: read
+
+include rtl/sequencer.mk
+
+# ------------------------------------------------------------------------------
+# Reads
+# ------------------------------------------------------------------------------
+
+# one read at -40, 27 and 85 C on the typical corner
+read: build/sequencer_vector.so
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -j $(JOBS) | tee build/read.log
+	@grep -h "^read_" build/signoff/tempsense.sim.transfer/spec/transfer/tt/post.log
+
+# readout zero from the npn bench
+v0:
+	$(SIGNOFF) sim $(CONFIG) npn --corner tt --samples 0 -j 1
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+# The pending list is printed whatever the verdict, and the verdict is kept.
+test: unit
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+unit: build/sequencer_vector.so
+	$(PYTHON) -m pytest -q tests
+
+signoff: build/sequencer_vector.so
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------------
+* channel.inc    channel, supplies and inputs shared by the channel benches
+* ------------------------------------------------------------------------------
+
+.include ../circuits/tempsense.sp
+
+* supplies, ramped at power-on so the run starts from a defined zero state
+Vvdd   vdd       0 PWL(0 0 200n {vdd})
+Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
+
+* inputs through 1 kOhm, 2 ns edges (the deck drives enable_src and hold_src)
+Vref_src    vref_src    0 1.2
+Rref        vref_src    vref   1k
+Vclk_src    clk_src     0 PULSE(0 {vdd_logic} 50n 2n 2n 123n 250n)
+Rclk        clk_src     clk    1k
+Vrst_src    rst_src     0 PWL(0 0 300n 0 302n {vdd_logic})
+Rrst        rst_src     rst_n  1k
+Renable     enable_src  enable 1k
+Rhold       hold_src    hold   1k
+
+Xchan vdd 0 vdd_logic clk rst_n enable hold vref outp outn valid tempsense
+
+* ADC sampling load, 2 pF a side
+XCLP outp 0 cap_cmim w=36.51u l=36.51u
+XCLN outn 0 cap_cmim w=36.51u l=36.51u

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# noise.py    noise of one read from the static-state .noise runs
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import readout
+
+CIN_OVER_CF = 5
+TRANSFERS = 2
+SIDES = 2
+
+
+def figures(text, temp):
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    try:
+        (dvbe, sample_rms, hold_rms), (transfer_rms,) = [list(map(float, words)) for words in lines]
+    except ValueError:
+        raise readout.BadInput("expected 'dvbe sample hold' and 'transfer' lines of numbers") from None
+    if min(sample_rms, hold_rms, transfer_rms) <= 0 or not all(map(math.isfinite, (sample_rms, hold_rms, transfer_rms))):
+        raise readout.BadInput("a noise total is not a positive number")
+    if not 0.02 < dvbe < 0.15:
+        raise readout.BadInput(f"dVbe of {dvbe:g} V is not that of a 17:1 pair")
+
+    # every sampling edge puts kT/C of both sides through CIN / CF; each transfer
+    # and the final hold add the output noise of their own state
+    variance = (TRANSFERS * SIDES * (CIN_OVER_CF * sample_rms) ** 2 + TRANSFERS * transfer_rms ** 2 + hold_rms ** 2)
+    vout = 2 * 10 * dvbe - readout.VOFF
+    kelvin_per_volt = (temp + readout.KELVIN) / (vout + readout.V0)
+    return {"rms_c": math.sqrt(variance) * kelvin_per_volt, "rms_out_uv": 1e6 * math.sqrt(variance),
+            "sample_rms_uv": 1e6 * sample_rms, "transfer_rms_uv": 1e6 * transfer_rms, "hold_rms_uv": 1e6 * hold_rms}
+
+
+def main(path=None):
+    path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_states.txt")
+    try:
+        with open(path) as handle:
+            values = figures(handle.read(), float(os.environ["SIGNOFF_TEMP"]))
+    except OSError as error:
+        readout.fail(f"{path}: {error.strerror}")
+    except readout.BadInput as error:
+        readout.fail(str(error))
+    except (KeyError, ValueError) as error:
+        readout.fail(f"the corner is not in the environment: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

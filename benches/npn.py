@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# npn.py    dVbe figures and readout zero from the npn bench
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import readout
+
+GAIN_STEPS = 20
+
+
+def figures(rows):
+    temps = [row[0] for row in rows]
+    if readout.TRIM_C not in temps or len(temps) < 3:
+        raise readout.BadInput("the sweep must hold the trim temperature and both ends")
+    # summed output of one read, both sides of the pair, before offset subtraction
+    summed = [GAIN_STEPS / 2 * (row[1] + row[2]) for row in rows]
+    vouts = [value - readout.VOFF for value in summed]
+    at_trim = rows[temps.index(readout.TRIM_C)]
+
+    shift = readout.best_shift(temps, vouts, readout.VOFF)
+    return {
+        "dvbe_27_mv": 1e3 * (at_trim[1] + at_trim[2]) / 2,
+        "vbe_low_27_v": at_trim[3],
+        "vbe_high_27_v": at_trim[4],
+        "slope_20dvbe_mv_per_k": 1e3 * readout.slope(temps, summed),
+        "error_ptat_c": readout.worst(readout.errors(temps, vouts, readout.VOFF)),
+        "v0_shift_mv": 1e3 * shift,
+        "error_v0_c": readout.worst(readout.errors(temps, vouts, readout.VOFF + shift)),
+    }
+
+
+def main(path=None):
+    try:
+        values = figures(readout.read_wrdata(path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "npn_sweep.txt"), 4))
+    except readout.BadInput as error:
+        readout.fail(str(error))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# powerdown.py    supply currents averaged in power-down
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import readout
+import waveform
+
+SIGNALS = ("ivdd", "ilogic", "enable", "valid")
+WINDOW = 10e-6
+
+
+def figures(rows, vdd_logic):
+    times, ivdd, ilogic, enable, valid = waveform.columns(rows, len(SIGNALS))
+    if not waveform.crossings(times, valid, vdd_logic / 2, rising=True):
+        raise readout.BadInput("no read completed before power-down")
+    start, stop = times[-1] - WINDOW, times[-1]
+    if waveform.extreme(times, enable, start, stop, max) > vdd_logic / 2:
+        raise readout.BadInput("enable is high inside the averaging window")
+    falls = waveform.crossings(times, enable, vdd_logic / 2, rising=False)
+    if not falls or falls[-1] > start:
+        raise readout.BadInput("enable did not fall before the averaging window")
+    return {"i_vdd_ua": 1e6 * waveform.average(times, ivdd, start, stop),
+            "i_logic_ua": 1e6 * waveform.average(times, ilogic, start, stop)}
+
+
+def main(path=None):
+    try:
+        rows = readout.read_wrdata(path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerdown_waves.txt"), len(SIGNALS))
+        values = figures(rows, float(os.environ["SIGNOFF_VDD_LOGIC"]))
+    except readout.BadInput as error:
+        readout.fail(str(error))
+    except (KeyError, ValueError) as error:
+        readout.fail(f"the corner is not in the environment: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

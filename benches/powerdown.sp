@@ -1,0 +1,19 @@
+channel power-down current after a read
+* ------------------------------------------------------------------------------
+* powerdown.sp    supply currents in power-down
+* ------------------------------------------------------------------------------
+
+.include channel.inc
+
+Venable_src enable_src 0 PWL(0 0 1u 0 1.002u {vdd_logic} 33u {vdd_logic} 33.002u 0)
+Vhold_src   hold_src   0 0
+
+.control
+save i(Vvdd) i(Vlogic) enable valid
+tran 50n 83u
+let ivdd = -i(Vvdd)
+let ilogic = -i(Vlogic)
+wrdata powerdown_waves.txt ivdd ilogic v(enable) v(valid)
+.endc
+
+.end

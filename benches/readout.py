@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# readout.py    temperature readout and its trim, shared by benches
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+
+KELVIN = 273.15
+TRIM_C = 27.0
+
+# design constants of the offset subtraction
+COFF_UNITS = 3
+CF_UNITS = 10
+VREF = 1.2
+VOFF = 4 * COFF_UNITS / CF_UNITS * VREF
+
+# Readout zero, V0 = VOFF + V0_SHIFT. The shift is the value that the npn bench
+# prints as v0_shift_mv at tt (make v0); it places the readout zero near -14 K
+# to balance the npn's curvature over -40 to 85 C.
+V0_SHIFT = 68.9e-3
+V0 = VOFF + V0_SHIFT
+
+
+class BadInput(Exception):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Files written by ngspice
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Rows of a wrdata file as lists of the y values, checking that every x agrees."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BadInput(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise BadInput(f"{path}: no data")
+    rows = []
+    for number, words in enumerate(lines, 1):
+        if len(words) != 2 * columns:
+            raise BadInput(f"{path}:{number}: {len(words)} words, {2 * columns} expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise BadInput(f"{path}:{number}: not a finite number")
+        if any(values[2 * k] != values[0] for k in range(columns)):
+            raise BadInput(f"{path}:{number}: the columns disagree on x")
+        rows.append([values[0]] + values[1::2])
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Readout and trim
+# ------------------------------------------------------------------------------
+
+def gain(vout_trim, v0, t_trim=TRIM_C):
+    """PTAT gain G from one read at the trim temperature."""
+    if vout_trim + v0 <= 0:
+        raise BadInput(f"the trim read gives {vout_trim + v0:.4g} V above the readout zero")
+    return (t_trim + KELVIN) / (vout_trim + v0)
+
+
+def read_temperature(vout, v0, g):
+    return g * (vout + v0) - KELVIN
+
+
+def errors(temps, vouts, v0, t_trim=TRIM_C):
+    """Error of each read after the gain trim at t_trim, in C."""
+    if len(temps) != len(vouts) or not temps:
+        raise BadInput("temperatures and outputs differ in number")
+    if t_trim not in temps:
+        raise BadInput(f"no read at the trim temperature {t_trim} C")
+    g = gain(vouts[temps.index(t_trim)], v0, t_trim)
+    return [read_temperature(vout, v0, g) - temp for temp, vout in zip(temps, vouts)]
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise BadInput("nothing to compare")
+    return max(values, key=abs)
+
+
+def slope(temps, vouts):
+    """End-point slope in V/K."""
+    low, high = temps.index(min(temps)), temps.index(max(temps))
+    if temps[high] == temps[low]:
+        raise BadInput("one temperature only")
+    return (vouts[high] - vouts[low]) / (temps[high] - temps[low])
+
+
+def best_shift(temps, vouts, v0, span=0.5, steps=200):
+    """Shift of V0 that minimises the largest trimmed error, by golden-section search."""
+    ratio = (math.sqrt(5) - 1) / 2
+
+    def cost(shift):
+        return abs(worst(errors(temps, vouts, v0 + shift)))
+
+    low, high = -span, span
+    for _ in range(steps):
+        one, two = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(one) < cost(two):
+            high = two
+        else:
+            low = one
+        if high - low < 1e-7:
+            break
+    return (low + high) / 2

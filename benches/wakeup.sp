@@ -1,0 +1,21 @@
+channel wake-up, two reads between power-downs
+* ------------------------------------------------------------------------------
+* wakeup.sp    wake-up, active current and npn junction voltage
+* ------------------------------------------------------------------------------
+
+.include channel.inc
+
+* power-down, read, power-down, read, power-down
+Venable_src enable_src 0 PWL(0 0 2u 0 2.002u {vdd_logic} 36u {vdd_logic} 36.002u 0
++ 40u 0 40.002u {vdd_logic} 74u {vdd_logic} 74.002u 0)
+Vhold_src   hold_src   0 0
+
+.control
+save outp outn valid enable i(Vvdd) xchan.xcore.q1 xchan.xcore.q2 xchan.xcore.vcm xchan.xcore.hv_samp
+tran 50n 78u
+let vout = v(outp) - v(outn)
+let ivdd = -i(Vvdd)
+wrdata wakeup_waves.txt vout ivdd v(enable) v(valid) v(xchan.xcore.q1) v(xchan.xcore.q2) v(xchan.xcore.vcm) v(xchan.xcore.hv_samp)
+.endc
+
+.end

@@ -1,0 +1,99 @@
+// -----------------------------------------------------------------------------
+// sequencer_reset_tb.sv    unknown outputs of the sequencer after reset
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+    logic clk    = 1'b0;
+    logic rst_n  = 1'b0;
+    logic enable = 1'bx;
+    logic hold   = 1'bx;
+
+    logic        pwr, az, integ, samp, xa, xb, chop, off, valid;
+    logic [17:0] s;
+
+    sequencer dut (
+        .clk, .rst_n, .enable, .hold,
+        .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid
+    );
+
+    always #125 clk = ~clk;
+
+    // ---------------------------------------------------------------------------
+    // Unknown bits seen after reset
+    // ---------------------------------------------------------------------------
+
+    localparam int LINES = 27;
+
+    logic [LINES-1:0] seen_unknown = '0;
+    int               samples      = 0;
+
+    function automatic logic [LINES-1:0] lines();
+        return {pwr, az, integ, samp, xa, xb, chop, off, s, valid};
+    endfunction
+
+    function automatic string line_name(input int index);
+        string names[9] = '{"valid", "off", "chop", "xb", "xa", "samp", "int", "az", "pwr"};
+        if (index == 0)
+            return "valid";
+        if (index <= 18)
+            return $sformatf("s%0d", index - 1);
+        return names[index - 18];
+    endfunction
+
+    // Sample on both clock edges, 10 ns late, from the first edge in reset
+    // until the end.
+    logic [LINES-1:0] sample;
+
+    always @(clk) begin
+        #10;
+        samples++;
+        sample = lines();
+        for (int index = 0; index < LINES; index++)
+            if (sample[index] === 1'bx || sample[index] === 1'bz)
+                seen_unknown[index] = 1'b1;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Stimulus
+    // ---------------------------------------------------------------------------
+
+    // enable and hold stay unknown during reset, which must dominate them
+    initial begin
+        int unknowns;
+
+        repeat (4) @(posedge clk);
+        @(negedge clk);
+        enable = 1'b0;
+        hold   = 1'b0;
+        rst_n  = 1'b1;
+        repeat (4) @(posedge clk);
+
+        @(negedge clk);
+        enable = 1'b1;
+        repeat (130) @(posedge clk);
+
+        @(negedge clk);
+        enable = 1'b0;
+        hold   = 1'b1;
+        repeat (4) @(posedge clk);
+
+        @(negedge clk);
+        enable = 1'b1;
+        repeat (40) @(posedge clk);
+
+        #20;
+        unknowns = 0;
+        for (int index = 0; index < LINES; index++)
+            if (seen_unknown[index]) begin
+                unknowns++;
+                $display("unknown output: %s", line_name(index));
+            end
+        $display("samples = %0d", samples);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
