@@ -15,11 +15,10 @@ SIDES = 2
 
 
 def figures(text, temp):
-    lines = [line.split() for line in text.splitlines() if line.strip()]
     try:
-        (dvbe, sample_rms, hold_rms), (transfer_rms,) = [list(map(float, words)) for words in lines]
+        dvbe, sample_rms, hold_rms, transfer_rms = (float(line) for line in text.split())
     except ValueError:
-        raise readout.BadInput("expected 'dvbe sample hold' and 'transfer' lines of numbers") from None
+        raise readout.BadInput("expected four numbers: dVbe, then the sampling, hold and transfer noise") from None
     if min(sample_rms, hold_rms, transfer_rms) <= 0 or not all(map(math.isfinite, (sample_rms, hold_rms, transfer_rms))):
         raise readout.BadInput("a noise total is not a positive number")
     if not 0.02 < dvbe < 0.15:

@@ -3,67 +3,82 @@ channel noise estimate from .noise in the sampling and transfer states
 * noise.sp    output noise of one read, estimated from .noise
 * ------------------------------------------------------------------------------
 
-* ngspice has no periodic noise analysis, so the read is estimated from two
-* static states: the sampling state (also the hold state) and transfer A.
+* ngspice has no periodic noise analysis, so a read is estimated from two static
+* states: sampling (which is also the hold state) and transfer A. The blocks are
+* wired as in the channel, with the switch lines held at vdd or vss.
 
-.include ../circuits/tempsense_core.sp
+.include ../circuits/bias.sp
+.include ../circuits/array.sp
+.include ../circuits/npn_pair.sp
+.include ../circuits/amplifier.sp
+.include ../circuits/sc_network.sp
 
 * supplies and reference
-Vvdd   vdd       0 {vdd}
-Vlogic vdd_logic 0 {vdd_logic}
-Vref_src vref_src 0 1.2
+Vvdd     vdd      0 {vdd}
+Vref_src vref_src 0 1.2 ac 1
 Rref     vref_src vref 1k
 
-* control lines held through 1 kOhm; unit 0 low on q1
-Vpwr  pwr_src  0 {vdd_logic}
-Vaz   az_src   0 0
-Vint  int_src  0 {vdd_logic}
-Vsamp samp_src 0 {vdd_logic}
-Vxa   xa_src   0 0
-Vxb   xb_src   0 0
-Vchop chop_src 0 0
-Voff  off_src  0 {vdd_logic}
-Vs0   s0_src   0 {vdd_logic}
-Vlow  low_src  0 0
-Rpwr  pwr_src  pwr  1k
-Raz   az_src   az   1k
-Rint  int_src  int  1k
-Rsamp samp_src samp 1k
-Rxa   xa_src   xa   1k
-Rxb   xb_src   xb   1k
-Rchop chop_src chop 1k
-Roff  off_src  off  1k
-Rs0   s0_src   s0   1k
-Rlow  low_src  slow 1k
+* switch lines through 1 kOhm
+Vhigh  high_src  0 {vdd}
+Vlow   low_src   0 0
+Vsamp  samp_src  0 {vdd}
+Vsampb sampb_src 0 0
+Vxa    xa_src    0 0
+Vxab   xab_src   0 {vdd}
+Rhigh  high_src  high   1k
+Rlow   low_src   low    1k
+Rsamp  samp_src  samp   1k
+Rsampb sampb_src samp_b 1k
+Rxa    xa_src    xa     1k
+Rxab   xab_src   xa_b   1k
 
-Xcore vdd 0 vdd_logic vref outp outn pwr az int samp xa xb chop off
-+ s0 slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow tempsense_core
+Xbias vdd 0 high low iarray iamp vcm bias
+
+* unit 0 to q1, the rest to q2
+Xarray vdd 0 high low iarray
++ high low low low low low low low low low low low low low low low low low
++ low high high high high high high high high high high high high high high high high high
++ q1 q2 array
+
+Xnpn q1 q2 0 npn_pair
+
+Xamp vdd 0 high low iamp vcm sump sumn outp outn low high low high amplifier
+
+Xsc vdd 0 high low q1 q2 sump sumn outp outn vcm vref
++ samp samp_b xa xa_b low high low high high low high low sc_network
+
+* The summing nodes have no DC path outside auto-zero, so 1 GOhm across each CF
+* sets the operating point. It is noiseless and far below the crossover.
+Rdcp sump outn 1G noisy=0
+Rdcn sumn outp 1G noisy=0
 
 XCLP outp 0 cap_cmim w=36.51u l=36.51u
 XCLN outn 0 cap_cmim w=36.51u l=36.51u
+
+.options itl1=500
+.nodeset v(q1)=0.65 v(q2)=0.72 v(sump)={vdd/2} v(sumn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 shell rm -f noise_states.txt
 
 * sampling and hold state
 op
-let dvbe = v(xcore.q2) - v(xcore.q1)
-noise v(xcore.xsc.cinp, xcore.q1) Vref_src dec 20 10k 10G
-let sample_rms = onoise_total
-setplot op1
+let supply = v(vdd)
+set supply_volts = $&supply
+let dvbe = v(q2) - v(q1)
+echo $&dvbe > noise_states.txt
+noise v(xsc.cinp, q1) Vref_src dec 20 10k 10G
+echo $&onoise_total >> noise_states.txt
 noise v(outp, outn) Vref_src dec 20 10k 10G
-let hold_rms = onoise_total
-echo $&op1.dvbe $&noise1.sample_rms $&noise2.hold_rms > noise_states.txt
+echo $&onoise_total >> noise_states.txt
 
 * transfer A state
-setplot op1
-let high = v(vdd_logic)
 alter Vsamp dc = 0
-alter Vxa dc = $&high
-op
+alter Vsampb dc = $supply_volts
+alter Vxa dc = $supply_volts
+alter Vxab dc = 0
 noise v(outp, outn) Vref_src dec 20 10k 10G
-let transfer_rms = onoise_total
-echo $&transfer_rms >> noise_states.txt
+echo $&onoise_total >> noise_states.txt
 .endc
 
 .end

@@ -43,6 +43,7 @@ def figures(reads, v0=readout.V0):
         label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
         values[f"vout_{label}_mv"] = 1e3 * vout
         values[f"error_{label}_c"] = error
+        values[f"read_{label}_c"] = temp + error
     return values
 
 

@@ -40,6 +40,8 @@ def test_offset_gives_known_error_in_any_order(tmp_path):
     assert values["error_m40_c"] == pytest.approx(expected_cold, abs=1e-6)
     assert values["error_max_c"] == pytest.approx(abs(expected_cold), abs=1e-6)
     assert values["error_27_c"] == pytest.approx(0.0, abs=1e-9)
+    assert values["read_m40_c"] == pytest.approx(-40.0 + expected_cold, abs=1e-6)
+    assert values["read_85_c"] < 85.0
 
 
 def test_falling_output_gives_negative_slope(tmp_path):

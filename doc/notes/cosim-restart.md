@@ -20,6 +20,10 @@ Two approaches were run and each gave three correct reads (all 27 lines against 
 
 The Verilator route needs a top level with one input vector and one output vector, because the library generator reorders ports. A `reset` costs about 0.5 s, so three reads cost three transients.
 
-## 4. Time step
+## 4. Fix
+
+The channel decks co-simulate the Verilator build of the same RTL (rtl/sequencer_vector.sv around rtl/sequencer.sv, built by rtl/sequencer.mk into build/sequencer_vector.so), so the transfer bench runs its three temperatures in one deck. Each `tran` starts the model again from reset, and valid rises in each of the three reads of that bench. The Icarus testbenches of the sequencer are unchanged.
+
+## 5. Time step
 
 A transient written as `tran 1n 32u` limits the step to 1 ns, and the wrapper alone then took 52 s. With `tran 100n 32u` the digital events and the buffer edges still set the steps they need, and the same run took 7.2 s.
