@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import sys
 
 import readout
@@ -34,18 +33,7 @@ def figures(text, temp):
 
 
 def main(path=None):
-    path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_states.txt")
-    try:
-        with open(path) as handle:
-            values = figures(handle.read(), float(os.environ["SIGNOFF_TEMP"]))
-    except OSError as error:
-        readout.fail(f"{path}: {error.strerror}")
-    except readout.BadInput as error:
-        readout.fail(str(error))
-    except (KeyError, ValueError) as error:
-        readout.fail(f"the corner is not in the environment: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    readout.report(lambda: figures(readout.read_text(readout.bench_file("noise_states.txt", path)), readout.corner("temp")))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # npn.py    dVbe figures and readout zero from the npn bench
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 
 import readout
@@ -33,12 +32,7 @@ def figures(rows):
 
 
 def main(path=None):
-    try:
-        values = figures(readout.read_wrdata(path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "npn_sweep.txt"), 4))
-    except readout.BadInput as error:
-        readout.fail(str(error))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    readout.report(lambda: figures(readout.read_wrdata(readout.bench_file("npn_sweep.txt", path), 4)))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # offset.py    residual offset referred to one dVbe
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 
 import readout
@@ -24,19 +23,7 @@ def figures(text, vdd_logic):
 
 
 def main(path=None):
-    path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "offset_read.txt")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-        values = figures(text, float(os.environ["SIGNOFF_VDD_LOGIC"]))
-    except OSError as error:
-        readout.fail(f"{path}: {error.strerror}")
-    except readout.BadInput as error:
-        readout.fail(str(error))
-    except (KeyError, ValueError) as error:
-        readout.fail(f"the corner is not in the environment: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    readout.report(lambda: figures(readout.read_text(readout.bench_file("offset_read.txt", path)), readout.corner("vdd_logic")))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # powerdown.py    supply currents averaged in power-down
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 
 import readout
@@ -28,15 +27,8 @@ def figures(rows, vdd_logic):
 
 
 def main(path=None):
-    try:
-        rows = readout.read_wrdata(path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerdown_waves.txt"), len(SIGNALS))
-        values = figures(rows, float(os.environ["SIGNOFF_VDD_LOGIC"]))
-    except readout.BadInput as error:
-        readout.fail(str(error))
-    except (KeyError, ValueError) as error:
-        readout.fail(f"the corner is not in the environment: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    readout.report(lambda: figures(readout.read_wrdata(readout.bench_file("powerdown_waves.txt", path), len(SIGNALS)),
+                                   readout.corner("vdd_logic")))
 
 
 if __name__ == "__main__":

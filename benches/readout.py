@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import sys
 
 KELVIN = 273.15
@@ -31,16 +32,50 @@ def fail(message):
 
 
 # ------------------------------------------------------------------------------
+# Post scripts
+# ------------------------------------------------------------------------------
+
+def bench_file(name, path=None):
+    """A file that the deck wrote in its run folder, or the path given."""
+    return path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def corner(name):
+    """A condition of the run, which signoff sets as SIGNOFF_NAME."""
+    key = f"SIGNOFF_{name.upper()}"
+    try:
+        return float(os.environ[key])
+    except KeyError:
+        raise BadInput(f"{key} is not set") from None
+    except ValueError:
+        raise BadInput(f"{key} is not a number") from None
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise BadInput(f"{path}: {error.strerror}") from None
+
+
+def report(compute):
+    """Print the figures that compute returns, or fail on a bad input."""
+    try:
+        values = compute()
+    except BadInput as error:
+        fail(str(error))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
 # Files written by ngspice
 # ------------------------------------------------------------------------------
 
 def read_wrdata(path, columns):
     """Rows of a wrdata file as lists of the y values, checking that every x agrees."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BadInput(f"{path}: {error.strerror}") from None
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise BadInput(f"{path}: no data")
     rows = []

@@ -3,7 +3,6 @@
 # transfer.py    trimmed error and slope from the transfer reads
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 
 import readout
@@ -13,11 +12,7 @@ TEMPERATURES = (-40.0, 27.0, 85.0)
 
 def read_reads(path, vdd_logic):
     """Temperature and output of each read, from lines 'temp vout valid_low'."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise readout.BadInput(f"{path}: {error.strerror}") from None
+    lines = [line.split() for line in readout.read_text(path).splitlines() if line.strip()]
     reads = {}
     for number, words in enumerate(lines, 1):
         try:
@@ -48,14 +43,7 @@ def figures(reads, v0=readout.V0):
 
 
 def main(path=None):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd_logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
-        values = figures(read_reads(path or os.path.join(folder, "transfer_reads.txt"), vdd_logic))
-    except (readout.BadInput, ValueError) as error:
-        readout.fail(str(error))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    readout.report(lambda: figures(read_reads(readout.bench_file("transfer_reads.txt", path), readout.corner("vdd_logic"))))
 
 
 if __name__ == "__main__":

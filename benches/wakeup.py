@@ -3,7 +3,6 @@
 # wakeup.py    wake-up, active current and junction figures
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 
 import readout
@@ -58,16 +57,8 @@ def figures(rows, temp, vdd, vdd_logic):
 
 
 def main(path=None):
-    try:
-        rows = readout.read_wrdata(path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wakeup_waves.txt"), len(SIGNALS))
-        values = figures(rows, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
-                         float(os.environ["SIGNOFF_VDD_LOGIC"]))
-    except readout.BadInput as error:
-        readout.fail(str(error))
-    except (KeyError, ValueError) as error:
-        readout.fail(f"the corner is not in the environment: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    readout.report(lambda: figures(readout.read_wrdata(readout.bench_file("wakeup_waves.txt", path), len(SIGNALS)),
+                                   readout.corner("temp"), readout.corner("vdd"), readout.corner("vdd_logic")))
 
 
 if __name__ == "__main__":

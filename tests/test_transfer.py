@@ -64,7 +64,23 @@ def test_refuses_incomplete_or_garbled(tmp_path, lines):
 
 
 def test_script_fails_without_reads(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)},
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_LOGIC": "1.2"},
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "error_max_c" not in done.stdout
+
+
+def test_script_fails_without_corner(tmp_path):
+    write(tmp_path, [ptat_line(t) for t in (-40, 27, 85)])
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_VDD_LOGIC" in done.stderr
+
+
+def test_script_prints_figures(tmp_path):
+    write(tmp_path, [ptat_line(t) for t in (-40, 27, 85)])
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path,
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_LOGIC": "1.2"}, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "slope_mv_per_k = 5" in done.stdout
