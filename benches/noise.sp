@@ -56,7 +56,7 @@ XCLP outp 0 cap_cmim w=36.51u l=36.51u
 XCLN outn 0 cap_cmim w=36.51u l=36.51u
 
 .options itl1=500
-.nodeset v(q1)=0.65 v(q2)=0.72 v(sump)={vdd/2} v(sumn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(q1)=0.74 v(q2)=0.8 v(vcm)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 shell rm -f noise_states.txt

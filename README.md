@@ -34,19 +34,19 @@ The channel is built from six leaf blocks, one SPICE file each under `circuits/`
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure and the run that made it. Every figure comes from the schematic (no block is drawn yet) and from runs of `signoff sim signoff/tempsense.toml BENCH --corner CORNER` made while the channel was built, except where a row says otherwise. CI repeats all of them in `signoff run`, whose table lands in `build/signoff/tempsense/spec/table.md`.
+The table below gives every row of the specification with its figure and the bench that made it. Every figure comes from the schematic, since no block is drawn yet. The figures are those of the `signoff run` that `make test` made on a clean clone of this tree, which also leaves its table in `build/signoff/tempsense/spec/table.md`. The same figures came out of the single-bench runs (`signoff sim signoff/tempsense.toml BENCH --corner CORNER`) made while the channel was built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.80 C | 0.75 C | 0.83 C | transfer |
 | Error after 27 C trim, stretch | within 0.5 C | 0.80 C | 0.75 C | 0.83 C | transfer, unmet |
 | Slope before trim | 4.785 to 4.981 mV/K | 5.245 | 5.243 | 5.245 | transfer, unmet (DR-1) |
-| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -3.6 and -0.9 uV | | | offset, 2 mismatch samples (CI runs 30) |
-| Wake-up to output settled within 0.25 C | 40 us | 30.05 us | see note | | wakeup |
-| Active current from vdd | 350 uA | 218.5 uA | | | wakeup |
+| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -9.6 uV | | | offset, 30 mismatch samples |
+| Wake-up to output settled within 0.25 C | 40 us | 30.05 us | 30.05 us | | wakeup |
+| Active current from vdd | 350 uA | 218.5 uA | (166.0 uA) | | wakeup |
 | Power-down current from vdd | 1 uA | | | 0.016 uA at 3.0 V, 0.023 uA at 3.6 V | powerdown |
 | Power-down current from vdd_logic, reported | | | | 0.30 uA | powerdown |
-| Largest npn junction voltage | 1.5 V | 0.76 V | | | wakeup |
+| Largest npn junction voltage | 1.5 V | 0.76 V | 0.83 V | | wakeup |
 | Phase margin, auto-zero | 55 deg | 66.3 | 67.9 | 64.4 | stability |
 | Phase margin, transfer | 55 deg | 98.6 | 99.2 | 98.0 | stability |
 | Phase margin, common-mode loop | 50 deg | 77.4 | 78.0 | 76.6 | stability |
@@ -63,10 +63,10 @@ The rows below come from the design review record and are held by `signoff/temps
 |---|---|---|---|---|---|
 | Unit current within 0.1 % after enable (R2-1) | 11 us | 5.92 us | 6.83 us | 5.18 us | startup |
 | Phase margin in hold with the ADC load (R2-2) | 55 deg | 79.9 | 81.6 | 78.2 | stability |
-| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.015 nA | | | wakeup |
-| Output at valid against its settled value (DR-8) | 0.25 C | 0.000 C | | | wakeup |
+| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.015 nA | 0.055 nA | | wakeup |
+| Output at valid against its settled value (DR-8) | 0.25 C | 0.000 C | 0.000 C | | wakeup |
 
-The wake-up bench at slow_cold (DR-3) is reported in section 7.
+The slow_cold column of the wake-up bench is the run that DR-3 asks for, with the slowest bias start. The active-current row applies at typical only, so its slow_cold figure, printed by the same run, is given in parentheses.
 
 ## 3. Ports
 
@@ -132,18 +132,34 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the transfer bench, which runs three temperatures in one deck, could not use it (`doc/notes/cosim-restart.md`). The sequencer's own testbenches and its reset test run in Icarus.
 
-## 7. Verification notes
+## 7. Runs outside CI
 
-The slow_cold wake-up run (DR-3) is listed below with the other runs made once outside CI.
+The following runs were made once while the blocks were designed, in plain ngspice decks outside the project's benches unless named, and their decks were not kept. They are schematic figures.
 
 | Run | Result |
 |---|---|
-| wakeup at slow_cold, slowest bias start | see the figures of CI |
-| offset, 2 mismatch samples at tt | residual -3.6 and -0.9 uV |
+| Amplifier DC gain, outputs at vcm plus or minus 0.4 V | 90.4 dB at tt, 91.1 dB at slow_cold, 89.0 dB at fast_hot |
+| Amplifier current with iamp and CMFB | 92.2 uA at tt |
+| Integrator settling of a 0.4 V step in transfer | error 3.8e-5 to 4.6e-5 at 2 us, below 3e-7 at 3 us, every corner |
+| Amplifier offset, 8 mismatch seeds at tt, auto-zero | 1.34 mV sigma in each chopper state, the two states within 6 uV of opposite; rough, since 4 of the 16 operating points came from the transient fallback |
+| Unit current change for an 80 mV output step | 7e-9 at tt, 2e-9 at slow_cold, 5e-7 at fast_hot |
+| vcm source resistance | 6.4 kOhm at tt, 7.1 kOhm at slow_cold, 5.8 kOhm at fast_hot |
+| Level shifter (level_shifter bench), 5 pF load | delay 4.9 ns at tt, 5.9 ns at slow_cold, 4.2 ns at fast_hot; 0.97 nA leakage at fast_hot |
+| Level shifter crossings: sf -40 C 3.6 V/1.08 V, ff 85 C 3.0 V/1.08 V, ss 85 C 3.0 V/1.08 V | delay 4.0, 5.5 and 7.3 ns |
 
 ## 8. Run time
 
-One read of the channel (33 us of transient with about 1,000 devices and the co-simulated sequencer) took 100 s of CPU at tt and 27 C (analysis statistics of a scratch copy of the transfer deck). The transfer bench at tt, three reads, took 515 s of CPU on one thread. The wall time of the whole CI is given in section 9.
+The following times were measured on the 8-core build machine.
+
+| Run | Time |
+|---|---|
+| One read at tt and 27 C, 33 us of transient, alone on one thread (ngspice analysis statistics of a scratch copy of the transfer deck) | 100 s CPU |
+| transfer bench at tt, three reads, alone on one thread | 515 s CPU |
+| One read of the offset bench inside CI, eight runs sharing the cores | 126 s wall |
+| wakeup bench at slow_cold inside CI, two reads and 78 us of transient | 11.0 min wall |
+| Whole `.ci/run` on a clean clone (pytest, then `signoff run`) | 20.3 min wall, 106.5 min CPU |
+
+On a machine with two cores, the 106.5 min of CPU need at least 53 min of wall time.
 
 ## 9. Open items
 

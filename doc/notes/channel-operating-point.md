@@ -11,3 +11,7 @@ With all nodes guessed at 0 V, the first Newton steps drive the npn nodes far be
 ## 3. Fix
 
 The channel benches (benches/channel.inc) ramp vdd and vdd_logic from 0 V in 200 ns, so the run starts from the zero state that a powered-off part has, and rst_n is released after the ramp. The transient then converges at every corner. The noise bench, which needs a true operating point, instantiates the blocks with the switch lines held at fixed levels, puts a noiseless 1 GOhm resistor across each CF to give the summing nodes a DC level, and sets starting voltages on the npn and summing nodes.
+
+## 4. Remaining case
+
+At slow_cold the first operating point of the noise bench still converges only through ngspice's transient fallback, which signoff notes. Starting voltages of 0.65/0.72 V and 0.74/0.80 V on the npn nodes gave the same noise figure within 0.03 % (0.0780 C), so the operating point is taken as settled.
