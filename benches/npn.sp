@@ -21,6 +21,7 @@ dc temp -40 85 1
 let dvbe1 = v(q1h) - v(q1l)
 let dvbe2 = v(q2h) - v(q2l)
 wrdata npn_sweep.txt dvbe1 dvbe2 v(q1l) v(q1h)
+print dvbe1 dvbe2
 .endc
 
 .end

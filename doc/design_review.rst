@@ -13,7 +13,7 @@ The channel plan was reviewed twice by reading the requirements, the plan, the
 seed paper and the kit's model files, with arithmetic and no simulation. Every
 finding is listed below with the case that fails, its severity, the fix taken
 or the reason for none, and the bench, test or run that covers it. Figures of
-the runs are given in the datasheet (README), with the run that made each.
+the runs are given in the datasheet, with the run that made each.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ the runs are given in the datasheet (README), with the run that made each.
      - blocks the error and wake-up rows
      - vcm from a gated rppd string and a follower of under 20 kOhm, all
        plates on vcm from the first power-up cycle.
-     - wakeup bench, i_cin_vcm_na (under 5 nA)
+     - wakeup bench, i_cin_vcm_na (project row vcm_edge_current, 5 nA)
    * - DR-3
      - slow_cold, every read. After power-down the low npn node charges CIN
        from one unit of 1.4 uA and is still tens of mV short at sample 1.
@@ -78,7 +78,7 @@ the runs are given in the datasheet (README), with the run that made each.
        output, off by about twice the amplifier offset.
      - erodes margin
      - valid four cycles after the chopper returns to state A (29.5 us).
-     - wakeup bench, valid_error_c
+     - wakeup bench, valid_error_c (project row valid_settled, 0.25 C)
    * - DR-9
      - slow_cold transfer. The npn node and the integrator settle in series,
        to 1e-4 to 7e-4 of each step.
@@ -89,7 +89,7 @@ the runs are given in the datasheet (README), with the run that made each.
      - CI. The run count was about 68 read-equivalents at up to 3 min a read.
      - erodes the 30 min aim
      - The CPU time of one read and the wall time of CI are measured.
-     - README, section on run time
+     - datasheet, section on run time
    * - R2-1
      - Every wake-up. The array's gate line carries about 47 pF of hv gate and
        is pulled down only by the 2 uA reference after power-down, so the unit
@@ -97,7 +97,7 @@ the runs are given in the datasheet (README), with the run that made each.
      - blocks the error and wake-up rows
      - The gate line is driven by a buffer during power-up (array block), and
        the start-up bench loads the bias with the full array.
-     - startup bench, t_unit_us (project goal under 11 us)
+     - startup bench, t_unit_us (project row unit_settling, 11 us)
    * - R2-2
      - Hold with the ADC connected. With CIN off the summing nodes the feedback
        factor is near 0.65, and an ADC load moves the second pole, so the
@@ -105,7 +105,7 @@ the runs are given in the datasheet (README), with the run that made each.
      - erodes margin
      - The port table states the ADC load (2 pF a side at most); the channel
        benches carry it, and the stability bench adds the loaded hold state.
-     - stability bench, pm_hold_deg (project goal of 55 degrees)
+     - stability bench, pm_hold_deg (project row pm_hold, 55 degrees)
    * - R2-3
      - An aborted read. enable falls on the clock edge that advances the
        pointer, some pointer bits load and others do not, and an unused unit

@@ -84,6 +84,8 @@ The channel has the following ports. Inputs from the bench reach the channel thr
 | outp, outn | output | vcm plus or minus 0.4 V | differential output, valid while valid is high; ADC sampling load at most 2 pF a side, acquisition time at least 0.5 us |
 | valid | output | vdd_logic | output valid until enable falls |
 
+The acquisition time follows from the hold-state loop, which crosses over at 5.3 MHz with 78 degrees of margin at worst (stability bench), so a sampling kick settles to 1e-4 within about 0.3 us. No transient with a switched ADC load has been run.
+
 ## 4. Operation
 
 A read starts on the third clock edge after enable rises (two synchroniser stages), and every phase counts 250 ns cycles from there. Every switch change is break-before-make with one cycle of gap.
@@ -102,7 +104,7 @@ The output is Vout = outp - outn = 20 dVbe - Voff, with Voff = 4 (COFF/CF) Vref 
 
     T = G (Vout + V0) - 273.15 C,   G = 300.15 / (Vout(27 C) + V0)
 
-where G is trimmed once per part from a read at 27 C. V0 = Voff + 68.9 mV, a constant of the design taken from the npn bench (section 5), which balances the npn's curvature over -40 to 85 C. The readout is written in `benches/readout.py`.
+where G is trimmed once per part from a read at 27 C. V0 = Voff + 68.9 mV, a constant of the design taken from the npn bench (section 5), which balances the npn's curvature over -40 to 85 C. The readout is coded in `benches/readout.py`.
 
 ## 5. npn pair
 
@@ -130,7 +132,7 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 `.ci/run` installs what is missing, then calls `make test`.
 
-The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the transfer bench, which runs three temperatures in one deck, could not use it (`doc/notes/cosim-restart.md`). The sequencer's own testbenches and its reset test run in Icarus.
+The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the transfer bench, which runs three temperatures in one deck, could not use it (design note "Co-simulated sequencer across several transients", section 2). The sequencer's own testbenches and its reset test run in Icarus.
 
 ## 7. Runs outside CI
 
@@ -163,4 +165,4 @@ On a machine with two cores, the 106.5 min of CPU need at least 53 min of wall t
 
 ## 9. Open items
 
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1, and its first recorded attempt is `doc/notes/slope-attempt-1.md`. The real-number model, the sequencer's OpenROAD flow, the drawn array and npn pair, the planted faults and the mismatch run of the transfer bench are not built yet.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1, and its first recorded attempt is the design note "Slope before trim, attempt 1". The real-number model, the sequencer's OpenROAD flow, the drawn array and npn pair, the planted faults and the mismatch run of the transfer bench are not built yet.
