@@ -159,9 +159,9 @@ The following times were measured on the 8-core build machine.
 | transfer bench at tt, three reads, alone on one thread | 515 s CPU |
 | One read of the offset bench inside CI, eight runs sharing the cores | 126 s wall |
 | wakeup bench at slow_cold inside CI, two reads and 78 us of transient | 11.0 min wall |
-| Whole `.ci/run` on a clean clone (pytest, then `signoff run`) | 20.3 min wall, 106.5 min CPU |
+| Whole `.ci/run` on a clean clone (pytest, then `signoff run`) | 20.3 min wall, 107.4 min CPU |
 
-On a machine with two cores, the 106.5 min of CPU need at least 53 min of wall time.
+On a machine with two cores, the 107.4 min of CPU need at least 54 min of wall time.
 
 ## 9. Open items
 
