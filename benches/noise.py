@@ -15,7 +15,7 @@ SIDES = 2
 
 def figures(text, temp):
     try:
-        dvbe, sample_rms, hold_rms, transfer_rms = (float(line) for line in text.split())
+        dvbe, sample_rms, hold_rms, transfer_rms = (float(word) for word in text.split())
     except ValueError:
         raise readout.BadInput("expected four numbers: dVbe, then the sampling, hold and transfer noise") from None
     if min(sample_rms, hold_rms, transfer_rms) <= 0 or not all(map(math.isfinite, (sample_rms, hold_rms, transfer_rms))):

@@ -59,6 +59,11 @@ def read_text(path):
         raise BadInput(f"{path}: {error.strerror}") from None
 
 
+def read_rows(path):
+    """The words of each non-empty line of a text file."""
+    return [line.split() for line in read_text(path).splitlines() if line.strip()]
+
+
 def report(compute):
     """Print the figures that compute returns, or fail on a bad input."""
     try:
@@ -75,7 +80,7 @@ def report(compute):
 
 def read_wrdata(path, columns):
     """Rows of a wrdata file as lists of the y values, checking that every x agrees."""
-    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
+    lines = read_rows(path)
     if not lines:
         raise BadInput(f"{path}: no data")
     rows = []

@@ -12,7 +12,7 @@ TEMPERATURES = (-40.0, 27.0, 85.0)
 
 def read_reads(path, vdd_logic):
     """Temperature and output of each read, from lines 'temp vout valid_low'."""
-    lines = [line.split() for line in readout.read_text(path).splitlines() if line.strip()]
+    lines = readout.read_rows(path)
     reads = {}
     for number, words in enumerate(lines, 1):
         try:
