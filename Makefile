@@ -8,18 +8,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all read v0 logic test unit signoff pending clean
+.PHONY: all read v0 mismatch crossings logic test unit signoff pending clean
 
 all: read
 
 include rtl/sequencer.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Reads
 # ------------------------------------------------------------------------------
 
 # one read at -40, 27 and 85 C on the typical corner
-read: build/sequencer_vector.so
+read: build/sequencer_vector.so layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -j $(JOBS) | tee build/read.log
 	@grep -h "^read_" build/signoff/tempsense.sim.transfer/spec/transfer/tt/post.log
 
@@ -27,12 +28,21 @@ read: build/sequencer_vector.so
 v0:
 	$(SIGNOFF) sim $(CONFIG) npn --corner tt --samples 0 -j 1
 
+# array alone under 30 mismatch samples, then the channel under four of them
+mismatch: build/sequencer_vector.so layout
+	mkdir -p build
+	$(PYTHON) mismatch/mismatch.py -j $(JOBS) | tee build/mismatch.log
+
+# block benches at the crossings of process, supply, temperature and passives
+crossings: build/sequencer_vector.so layout
+	bash crossings/run.sh | tee build/crossings.log
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-test: unit
+test: unit layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -43,7 +53,7 @@ test: unit
 unit: build/sequencer_vector.so
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/sequencer_vector.so
+signoff: build/sequencer_vector.so layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:

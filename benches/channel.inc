@@ -4,9 +4,9 @@
 
 .include ../circuits/tempsense.sp
 
-* supplies, ramped at power-on so the run starts from a defined zero state
+* vdd ramped at power-on so the run starts from a defined zero state; each
+* deck drives vdd_logic (Vlogic) itself
 Vvdd   vdd       0 PWL(0 0 200n {vdd})
-Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
 
 * inputs through 1 kOhm, 2 ns edges (the deck drives enable_src and hold_src)
 Vref_src    vref_src    0 1.2

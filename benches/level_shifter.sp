@@ -15,7 +15,7 @@ Vstim  stim   0 pulse(0 {vdd_logic} 4u 2n 2n 4u 8u)
 Rstim  stim   stim_r 1k
 Xbuf   in stim_r bufvdd 0 sg13g2_buf_2
 
-Xdut   vdd 0 logic in out out_b level_shifter
+Xdut   vdd 0 logic in out out_b vdd 0 level_shifter
 
 * output loads
 Xload  out   0 cparasitic c=5p

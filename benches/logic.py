@@ -13,9 +13,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "sequencer.sv"
+WRAPPER = ROOT / "rtl" / "sequencer_vector.sv"
+TABLE = ROOT / "tests" / "sequencer_table.sv"
 RESET_BENCH = ROOT / "tests" / "sequencer_reset_tb.sv"
 CHECK_BENCH = ROOT / "tests" / "sequencer_tb.sv"
-CHECK_TESTS = ("table", "pointer", "pulse", "abort", "illegal")
+WRAPPER_BENCH = ROOT / "tests" / "sequencer_vector_tb.sv"
+CHECK_TESTS = ("table", "pointer", "pulse", "abort", "illegal", "hold", "supply")
 
 
 class BenchError(Exception):
@@ -36,14 +39,14 @@ def compile_image(sources, image):
         raise BenchError(f"compilation failed:\n{result.stdout}{result.stderr}")
 
 
+# Each testbench ends itself after a fixed span of simulated time, so the
+# run needs no wall-clock limit of its own.
 def run_image(image, plusargs=()):
     command = ["vvp", "-n", str(image)] + list(plusargs)
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise BenchError(f"vvp not found: {error}")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"simulation timed out: {' '.join(command)}")
     if result.returncode != 0:
         raise BenchError(f"simulation failed:\n{result.stdout}{result.stderr}")
     return result.stdout
@@ -64,6 +67,22 @@ def read_count(text, name):
     return int(values[0])
 
 
+def read_failures(text, test):
+    """Return the failures of one testbench run of the named test."""
+    names = re.findall(r"^test = (\S+)\s*$", text or "", re.MULTILINE)
+    if names != [test]:
+        raise BenchError(f"expected one line 'test = {test}', found {names}")
+    if read_count(text, "checks") == 0:
+        raise BenchError(f"test {test} ran no check")
+    failures = read_count(text, "failures")
+    lines = [line for line in text.splitlines() if line.startswith("FAIL")]
+    if len(lines) != failures:
+        raise BenchError(f"test {test} counts {failures} failures but prints {len(lines)}")
+    for line in lines:
+        print(f"{test}: {line}", file=sys.stderr)
+    return failures
+
+
 def reset_unknowns(design, workdir):
     image = Path(workdir) / "reset.vvp"
     compile_image([RESET_BENCH, design], image)
@@ -72,18 +91,17 @@ def reset_unknowns(design, workdir):
 
 def check_failures(design, workdir):
     image = Path(workdir) / "check.vvp"
-    compile_image([CHECK_BENCH, design], image)
+    compile_image([TABLE, CHECK_BENCH, design], image)
     total = 0
     for test in CHECK_TESTS:
-        text = run_image(image, [f"+test={test}"])
-        failures = read_count(text, "failures")
-        if read_count(text, "checks") == 0:
-            raise BenchError(f"test {test} ran no check")
-        for line in text.splitlines():
-            if line.startswith("FAIL"):
-                print(f"{test}: {line}", file=sys.stderr)
-        total += failures
+        total += read_failures(run_image(image, [f"+test={test}"]), test)
     return total
+
+
+def wrapper_failures(design, wrapper, workdir):
+    image = Path(workdir) / "wrapper.vvp"
+    compile_image([TABLE, WRAPPER_BENCH, wrapper, design], image)
+    return read_failures(run_image(image), "wrapper")
 
 
 # ------------------------------------------------------------------------------
@@ -93,17 +111,22 @@ def check_failures(design, workdir):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sequencer testbenches in Icarus")
     parser.add_argument("--design", type=Path, default=DESIGN)
+    parser.add_argument("--wrapper", type=Path, default=WRAPPER)
     parser.add_argument("--reset-only", action="store_true")
     options = parser.parse_args(argv)
 
-    if not options.design.is_file():
-        print(f"error: no design at {options.design}", file=sys.stderr)
-        return 1
+    for path in (options.design, options.wrapper):
+        if not path.is_file():
+            print(f"error: no design at {path}", file=sys.stderr)
+            return 1
 
     with tempfile.TemporaryDirectory(dir=os.environ.get("SIGNOFF_DIR")) as workdir:
         try:
             unknowns = reset_unknowns(options.design, workdir)
-            failures = None if options.reset_only else check_failures(options.design, workdir)
+            failures = None
+            if not options.reset_only:
+                failures = (check_failures(options.design, workdir)
+                            + wrapper_failures(options.design, options.wrapper, workdir))
         except BenchError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

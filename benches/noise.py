@@ -15,21 +15,26 @@ SIDES = 2
 
 def figures(text, temp):
     try:
-        dvbe, sample_rms, hold_rms, transfer_rms = (float(word) for word in text.split())
+        dvbe, sample_rms, hold_rms, autozero_rms, transfer_rms = (float(word) for word in text.split())
     except ValueError:
-        raise readout.BadInput("expected four numbers: dVbe, then the sampling, hold and transfer noise") from None
-    if min(sample_rms, hold_rms, transfer_rms) <= 0 or not all(map(math.isfinite, (sample_rms, hold_rms, transfer_rms))):
+        raise readout.BadInput("expected five numbers: dVbe, then the sampling, hold, auto-zero and transfer noise") from None
+    totals = (sample_rms, hold_rms, transfer_rms, autozero_rms)
+    if min(totals) <= 0 or not all(map(math.isfinite, totals)):
         raise readout.BadInput("a noise total is not a positive number")
     if not 0.02 < dvbe < 0.15:
         raise readout.BadInput(f"dVbe of {dvbe:g} V is not that of a 17:1 pair")
 
-    # every sampling edge puts kT/C of both sides through CIN / CF; each transfer
-    # and the final hold add the output noise of their own state
-    variance = (TRANSFERS * SIDES * (CIN_OVER_CF * sample_rms) ** 2 + TRANSFERS * transfer_rms ** 2 + hold_rms ** 2)
+    # every sampling edge puts the noise across CIN of each side through
+    # CIN / CF, auto-zero leaves its own sample on each CF, and each transfer
+    # and the final hold add the output noise of their own state; the sides
+    # are counted as independent, an upper bound
+    variance = (TRANSFERS * SIDES * (CIN_OVER_CF * sample_rms) ** 2 + SIDES * autozero_rms ** 2
+                + TRANSFERS * transfer_rms ** 2 + hold_rms ** 2)
     vout = 2 * 10 * dvbe - readout.VOFF
-    kelvin_per_volt = (temp + readout.KELVIN) / (vout + readout.V0)
+    kelvin_per_volt = readout.kelvin_per_volt(vout, readout.V0, (temp + readout.KELVIN) / (vout + readout.V0), readout.C2)
     return {"rms_c": math.sqrt(variance) * kelvin_per_volt, "rms_out_uv": 1e6 * math.sqrt(variance),
-            "sample_rms_uv": 1e6 * sample_rms, "transfer_rms_uv": 1e6 * transfer_rms, "hold_rms_uv": 1e6 * hold_rms}
+            "sample_rms_uv": 1e6 * sample_rms, "transfer_rms_uv": 1e6 * transfer_rms, "hold_rms_uv": 1e6 * hold_rms,
+            "autozero_rms_uv": 1e6 * autozero_rms}
 
 
 def main(path=None):

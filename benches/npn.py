@@ -20,6 +20,7 @@ def figures(rows):
     at_trim = rows[temps.index(readout.TRIM_C)]
 
     shift = readout.best_shift(temps, vouts, readout.VOFF)
+    curved_shift, c2 = readout.best_curvature(temps, vouts, readout.VOFF)
     return {
         "dvbe_27_mv": 1e3 * (at_trim[1] + at_trim[2]) / 2,
         "vbe_low_27_v": at_trim[3],
@@ -28,6 +29,10 @@ def figures(rows):
         "error_ptat_c": readout.worst(readout.errors(temps, vouts, readout.VOFF)),
         "v0_shift_mv": 1e3 * shift,
         "error_v0_c": readout.worst(readout.errors(temps, vouts, readout.VOFF + shift)),
+        "fit_v0_shift_mv": 1e3 * curved_shift,
+        "fit_c2_per_k": c2,
+        "error_fit_c": readout.worst(readout.errors(temps, vouts, readout.VOFF + curved_shift, c2)),
+        "error_readout_c": readout.worst(readout.errors(temps, vouts, readout.V0, readout.C2)),
     }
 
 

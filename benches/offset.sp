@@ -5,6 +5,8 @@ channel residual offset, hold mode
 
 .include channel.inc
 
+Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
+
 * hold freezes the steering and the offset references, so only offsets remain
 Venable_src enable_src 0 PWL(0 0 1u 0 1.002u {vdd_logic})
 Vhold_src   hold_src   0 {vdd_logic}
@@ -12,10 +14,10 @@ Vhold_src   hold_src   0 {vdd_logic}
 .control
 shell rm -f offset_read.txt
 save outp outn valid
-tran 50n 33u
+tran 50n 32u
 let vout = v(outp) - v(outn)
-meas tran vread avg vout from=32u to=33u
-meas tran valid_low min v(valid) from=32u to=33u
+meas tran vread avg vout from=31.6u to=32u
+meas tran valid_low min v(valid) from=31.6u to=32u
 echo $&vread $&valid_low > offset_read.txt
 .endc
 

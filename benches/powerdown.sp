@@ -5,6 +5,8 @@ channel power-down current after a read
 
 .include channel.inc
 
+Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
+
 Venable_src enable_src 0 PWL(0 0 1u 0 1.002u {vdd_logic} 33u {vdd_logic} 33.002u 0)
 Vhold_src   hold_src   0 0
 

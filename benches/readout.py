@@ -15,11 +15,12 @@ CF_UNITS = 10
 VREF = 1.2
 VOFF = 4 * COFF_UNITS / CF_UNITS * VREF
 
-# Readout zero, V0 = VOFF + V0_SHIFT. The shift is the value that the npn bench
-# prints as v0_shift_mv at tt (make v0); it places the readout zero near -14 K
-# to balance the npn's curvature over -40 to 85 C.
-V0_SHIFT = 68.9e-3
-V0 = VOFF + V0_SHIFT
+# Readout zero V0 = VOFF + V0_SHIFT and second-order term C2, fitted together
+# on the npn bench at tt (make v0 prints v0_shift_mv and c2_per_k). Both are
+# design constants, the same for every part and corner.
+V0_SHIFT = 71.0e-3
+C2       = -1.644e-4
+V0       = VOFF + V0_SHIFT
 
 
 class BadInput(Exception):
@@ -110,18 +111,26 @@ def gain(vout_trim, v0, t_trim=TRIM_C):
     return (t_trim + KELVIN) / (vout_trim + v0)
 
 
-def read_temperature(vout, v0, g):
-    return g * (vout + v0) - KELVIN
+def read_temperature(vout, v0, g, c2=0.0):
+    """T = Tlin + C2 (Tlin - 27 C)^2, with Tlin = G (Vout + V0) - 273.15 C."""
+    linear = g * (vout + v0) - KELVIN
+    return linear + c2 * (linear - TRIM_C) ** 2
 
 
-def errors(temps, vouts, v0, t_trim=TRIM_C):
+def kelvin_per_volt(vout, v0, g, c2=0.0):
+    """Readout sensitivity dT/dVout at an output."""
+    linear = g * (vout + v0) - KELVIN
+    return g * (1 + 2 * c2 * (linear - TRIM_C))
+
+
+def errors(temps, vouts, v0, c2=0.0, t_trim=TRIM_C):
     """Error of each read after the gain trim at t_trim, in C."""
     if len(temps) != len(vouts) or not temps:
         raise BadInput("temperatures and outputs differ in number")
     if t_trim not in temps:
         raise BadInput(f"no read at the trim temperature {t_trim} C")
     g = gain(vouts[temps.index(t_trim)], v0, t_trim)
-    return [read_temperature(vout, v0, g) - temp for temp, vout in zip(temps, vouts)]
+    return [read_temperature(vout, v0, g, c2) - temp for temp, vout in zip(temps, vouts)]
 
 
 def worst(values):
@@ -139,20 +148,36 @@ def slope(temps, vouts):
     return (vouts[high] - vouts[low]) / (temps[high] - temps[low])
 
 
-def best_shift(temps, vouts, v0, span=0.5, steps=200):
-    """Shift of V0 that minimises the largest trimmed error, by golden-section search."""
+def golden_minimum(cost, low, high, steps=200, tolerance=1e-9):
+    """Argument of the least cost on [low, high] for a unimodal cost."""
     ratio = (math.sqrt(5) - 1) / 2
-
-    def cost(shift):
-        return abs(worst(errors(temps, vouts, v0 + shift)))
-
-    low, high = -span, span
     for _ in range(steps):
         one, two = high - ratio * (high - low), low + ratio * (high - low)
         if cost(one) < cost(two):
             high = two
         else:
             low = one
-        if high - low < 1e-7:
+        if high - low < tolerance:
             break
     return (low + high) / 2
+
+
+def best_shift(temps, vouts, v0, span=0.5):
+    """Shift of V0 that minimises the largest trimmed error."""
+    return golden_minimum(lambda shift: abs(worst(errors(temps, vouts, v0 + shift))), -span, span)
+
+
+def best_curvature(temps, vouts, v0, span=0.5, c2_span=1e-3):
+    """Shift of V0 and C2 that together minimise the largest trimmed error.
+
+    For a fixed shift every error is linear in C2, so the inner search is
+    exact; the outer one is over the shift.
+    """
+    def inner(shift):
+        return golden_minimum(lambda c2: abs(worst(errors(temps, vouts, v0 + shift, c2))), -c2_span, c2_span)
+
+    def cost(shift):
+        return abs(worst(errors(temps, vouts, v0 + shift, inner(shift))))
+
+    shift = golden_minimum(cost, -span, span, tolerance=1e-8)
+    return shift, inner(shift)

@@ -112,6 +112,12 @@ def main(folder):
     _, (ugf, margin) = worst(common)
     figures += [("pm_cmfb_deg", margin), ("ugf_cmfb_mhz", ugf / 1e6)]
 
+    for loop in ("follower", "buffer"):
+        margins = {config: phase_margin(*read_loop(os.path.join(folder, f"stability_{config}_{loop}.txt")))
+                   for config in CONFIGS}
+        _, (ugf, margin) = worst(margins)
+        figures += [(f"pm_{loop}_deg", margin), (f"ugf_{loop}_mhz", ugf / 1e6)]
+
     for name, value in figures:
         print(f"{name} = {value:.4g}")
 

@@ -3,113 +3,7 @@ Amplifier loop gain by Tian's probe in auto-zero, transfer and hold
 * stability.sp    amplifier loop gain, differential and common mode
 * ------------------------------------------------------------------------------
 
-.include ../circuits/amplifier.sp
-.include ../circuits/sc_network.sp
-.include ../circuits/npn_pair.sp
-
-* ------------------------------------------------------------------------------
-* Configuration
-* ------------------------------------------------------------------------------
-
-* config 1 is auto-zero, 2 transfer A, 3 hold, all in chopper state A
-.param config=1
-.param az_on={config==1} int_on={config>1} samp_on={config!=2} xa_on={config==2}
-.param xb_on=0 chop_on=0 off_on={config!=2}
-
-* ------------------------------------------------------------------------------
-* Supplies and references
-* ------------------------------------------------------------------------------
-
-VDD    vdd      0      {vdd}
-VSS    vss      0      0
-VCM    vcm_in   0      {vdd/2}
-RCM    vcm_in   vcm    1k
-VREF   vref_in  0      1.2
-RREF   vref_in  vref   1k
-IAMP   iamp     0      10u
-IQ1    vdd      q1     18u
-IQ2    vdd      q2     18u
-
-* ------------------------------------------------------------------------------
-* Control lines at DC
-* ------------------------------------------------------------------------------
-
-VPWR   pwr_in    0  {vdd}
-VPWRB  pwr_b_in  0  0
-VAZ    az_in     0  {az_on*vdd}
-VAZB   az_b_in   0  {(1-az_on)*vdd}
-VINT   int_in    0  {int_on*vdd}
-VINTB  int_b_in  0  {(1-int_on)*vdd}
-VSAMP  samp_in   0  {samp_on*vdd}
-VSAMPB samp_b_in 0  {(1-samp_on)*vdd}
-VXA    xa_in     0  {xa_on*vdd}
-VXAB   xa_b_in   0  {(1-xa_on)*vdd}
-VXB    xb_in     0  {xb_on*vdd}
-VXBB   xb_b_in   0  {(1-xb_on)*vdd}
-VCHOP  chop_in   0  {chop_on*vdd}
-VCHOPB chop_b_in 0  {(1-chop_on)*vdd}
-VOFF   off_in    0  {off_on*vdd}
-VOFFB  off_b_in  0  {(1-off_on)*vdd}
-
-RPWR   pwr_in    pwr    1k
-RPWRB  pwr_b_in  pwr_b  1k
-RAZ    az_in     az     1k
-RAZB   az_b_in   az_b   1k
-RINT   int_in    int    1k
-RINTB  int_b_in  int_b  1k
-RSAMP  samp_in   samp   1k
-RSAMPB samp_b_in samp_b 1k
-RXA    xa_in     xa     1k
-RXAB   xa_b_in   xa_b   1k
-RXB    xb_in     xb     1k
-RXBB   xb_b_in   xb_b   1k
-RCHOP  chop_in   chop   1k
-RCHOPB chop_b_in chop_b 1k
-ROFF   off_in    off    1k
-ROFFB  off_b_in  off_b  1k
-
-* ------------------------------------------------------------------------------
-* Amplifier with probes
-* ------------------------------------------------------------------------------
-
-* The amplifier cell is built here from its own core and switches, wired as in
-* the cell, with one probe in each output between the output devices and every
-* net that they drive. Each probe then cuts both the differential loop and the
-* common-mode feedback loop, and leaves the Miller loops inside the core.
-
-XCORE  vdd vss pwr pwr_b iamp vcm sump sumn drivep driven outp outn chop chop_b amplifier_core
-XAZP   outp sumn az az_b vdd vss amplifier_switch
-XAZN   outn sump az az_b vdd vss amplifier_switch
-
-VPRP   outp  drivep  dc 0 ac 0
-VPRN   outn  driven  dc 0 ac 0
-IPRP   0     outp    dc 0 ac 0
-IPRN   0     outn    dc 0 ac 0
-
-* ------------------------------------------------------------------------------
-* Network and loads
-* ------------------------------------------------------------------------------
-
-XNET   vdd vss pwr pwr_b q1 q2 sump sumn outp outn vcm vref samp samp_b xa xa_b xb xb_b az az_b int int_b off off_b sc_network
-XNPN   q1 q2 vss npn_pair
-XLOADP outp vss cap_cmim w=36.5u l=36.5u
-XLOADN outn vss cap_cmim w=36.5u l=36.5u
-
-* DC path for the summing nodes
-* Outside auto-zero the summing nodes are held by charge alone, which an AC
-* operating point cannot solve. 1 GOhm across each CF sets them to the output
-* level and is 25 times below the CF admittance at 1 kHz.
-RDCP   outp  sumn  1g
-RDCN   outn  sump  1g
-
-* Without a start at mid-supply the auto-zero operating point falls back to
-* source stepping and leaves a wrong small-signal state in the CM loop.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
-.nodeset v(drivep)={vdd/2} v(driven)={vdd/2} v(q1)=0.7 v(q2)=0.7
-
-* The default 100 DC iterations fall short from this start, and the stepping
-* that follows ends in a transient operating point.
-.options itl1=500
+.include loop.inc
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -171,6 +65,46 @@ foreach config 1 2 3
   let t_re = real(t)
   let t_im = imag(t)
   wrdata stability_{$names[$config]}_cm.txt t_re t_im
+  alter iprp acmag=0
+  alter iprn acmag=0
+
+  * vcm follower, voltage injection
+  alter vprf acmag=1
+  ac dec 20 10 1g
+  let vf = v(vcm_sense)
+  let jf = i(vprf)
+  set voltage_plot = $curplot
+
+  * vcm follower, current injection
+  alter vprf acmag=0
+  alter iprf acmag=1
+  ac dec 20 10 1g
+  let vf = v(vcm_sense)
+  let jf = i(vprf)
+  let t = -1/(1 - 1/(2*({$voltage_plot}.jf*vf - {$voltage_plot}.vf*jf) + {$voltage_plot}.vf + jf))
+  let t_re = real(t)
+  let t_im = imag(t)
+  wrdata stability_{$names[$config]}_follower.txt t_re t_im
+  alter iprf acmag=0
+
+  * gate-line buffer, voltage injection
+  alter vprg acmag=1
+  ac dec 20 10 1g
+  let vg = v(gate_sense)
+  let jg = i(vprg)
+  set voltage_plot = $curplot
+
+  * gate-line buffer, current injection
+  alter vprg acmag=0
+  alter iprg acmag=1
+  ac dec 20 10 1g
+  let vg = v(gate_sense)
+  let jg = i(vprg)
+  let t = -1/(1 - 1/(2*({$voltage_plot}.jg*vg - {$voltage_plot}.vg*jg) + {$voltage_plot}.vg + jg))
+  let t_re = real(t)
+  let t_im = imag(t)
+  wrdata stability_{$names[$config]}_buffer.txt t_re t_im
+  alter iprg acmag=0
 
 end
 .endc

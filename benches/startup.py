@@ -9,11 +9,11 @@ from pathlib import Path
 from readout import BadInput, fail, read_wrdata
 
 FILES = ("startup_fast.txt", "startup_slow.txt")
-UNITS = 18
-COLUMNS = 3 + UNITS
+SIDES = 2
+COLUMNS = 3 + SIDES
 
 CORE_FRACTION = 0.9
-UNIT_BAND = 1e-3
+SIDE_BAND = 1e-3
 VCM_BAND = 1e-3
 
 # A settled figure must then hold for this long before the window closes,
@@ -23,9 +23,10 @@ HOLD = 5e-6
 # The window closes this long before pwr falls, ahead of its edge.
 GUARD = 0.5e-6
 
-# Smallest final currents that count as started (nominal 5 uA and 2 uA)
+# Smallest final currents that count as started (nominal 5 uA, and nine
+# units of 2 uA a side)
 CORE_FLOOR = 1e-6
-UNIT_FLOOR = 0.5e-6
+SIDE_FLOOR = 4.5e-6
 
 
 # ------------------------------------------------------------------------------
@@ -93,12 +94,12 @@ def start_time(times, current, start, stop):
     return settle_time(times, current, start, stop, CORE_FRACTION * final, float("inf"))
 
 
-def unit_time(times, current, start, stop):
-    """Time to a unit current within UNIT_BAND of its final value, either sign."""
+def side_time(times, current, start, stop):
+    """Time to a side current within SIDE_BAND of its final value, either sign."""
     final = value_at(times, current, stop)
-    if abs(final) < UNIT_FLOOR:
-        raise BadInput(f"a unit carries no current at {stop:g} s ({final:g} A)")
-    band = UNIT_BAND * abs(final)
+    if abs(final) < SIDE_FLOOR:
+        raise BadInput(f"a side carries no current at {stop:g} s ({final:g} A)")
+    band = SIDE_BAND * abs(final)
     return settle_time(times, current, start, stop, final - band, final + band)
 
 
@@ -113,7 +114,7 @@ def vcm_time(times, vcm, start, stop):
 
 def figures(*runs):
     """Worst settling times over every run and every rise of pwr, in us."""
-    starts, units, vcms = [], [], []
+    starts, sides, vcms = [], [], []
     for rows in runs:
         if len(rows) < 2:
             raise BadInput("fewer than two time points")
@@ -124,12 +125,12 @@ def figures(*runs):
         for start, stop in windows(times, pwr):
             starts.append(start_time(times, core, start, stop))
             vcms.append(vcm_time(times, vcm, start, stop))
-            for unit in range(UNITS):
-                current = [row[4 + unit] for row in rows]
-                units.append(unit_time(times, current, start, stop))
+            for side in range(SIDES):
+                current = [row[4 + side] for row in rows]
+                sides.append(side_time(times, current, start, stop))
     return {
         "t_start_us": 1e6 * max(starts),
-        "t_unit_us": 1e6 * max(units),
+        "t_side_us": 1e6 * max(sides),
         "t_vcm_us": 1e6 * max(vcms),
     }
 

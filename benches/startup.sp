@@ -25,12 +25,16 @@ VARRF  supf   vdd_af  0
 RHIF   supf   hi_f    1k
 RLOF   0      lo_f    1k
 
-XBIASF vdd_bf 0 pwr_f pwr_bf iarray_f iamp_f vcm_f bias
-XARRF  vdd_af 0 pwr_f pwr_bf iarray_f
+XBIASF vdd_bf 0 pwr_f pwr_bf iarray_f iamp_f vcm_f vcm_f bias
+XARRF  vdd_af 0 pwr_f pwr_bf iarray_f gate_f gate_f
 + hi_f hi_f hi_f hi_f hi_f hi_f hi_f hi_f hi_f lo_f lo_f lo_f lo_f lo_f lo_f lo_f lo_f lo_f
 + lo_f lo_f lo_f lo_f lo_f lo_f lo_f lo_f lo_f hi_f hi_f hi_f hi_f hi_f hi_f hi_f hi_f hi_f
 + q1_f q2_f array
-XNPNF  q1_f q2_f 0 npn_pair
+XNPNF  n1_f n2_f 0 npn_pair
+
+* side currents, read outside the array so that they survive extraction
+VQ1F   q1_f   n1_f  0
+VQ2F   q2_f   n2_f  0
 
 * amplifier diode and vcm plates
 XAMPF  iamp_f iamp_f supf supf sg13_hv_pmos w=20u l=2u ng=2
@@ -49,12 +53,15 @@ RPWRBS pwrbs  pwr_bs  1k
 RHIS   sups   hi_s    1k
 RLOS   0      lo_s    1k
 
-XBIASS sups 0 pwr_s pwr_bs iarray_s iamp_s vcm_s bias
-XARRS  sups 0 pwr_s pwr_bs iarray_s
+XBIASS sups 0 pwr_s pwr_bs iarray_s iamp_s vcm_s vcm_s bias
+XARRS  sups 0 pwr_s pwr_bs iarray_s gate_s gate_s
 + hi_s hi_s hi_s hi_s hi_s hi_s hi_s hi_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s
 + lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s hi_s hi_s hi_s hi_s hi_s hi_s hi_s hi_s hi_s
 + q1_s q2_s array
-XNPNS  q1_s q2_s 0 npn_pair
+XNPNS  n1_s n2_s 0 npn_pair
+
+VQ1S   q1_s   n1_s  0
+VQ2S   q2_s   n2_s  0
 
 XAMPS  iamp_s iamp_s sups sups sg13_hv_pmos w=20u l=2u ng=2
 XCVS   vcm_s  0 cap_cmim w=170u l=170u
@@ -66,18 +73,7 @@ XCVS   vcm_s  0 cap_cmim w=170u l=170u
 .control
 save v(pwrf) v(pwrs) v(vcm_f) v(vcm_s) i(vbiasf) i(varrf)
 + @n.xbiasf.xm1.nsg13_hv_nmos[ids] @n.xbiass.xm1.nsg13_hv_nmos[ids]
-+ @n.xarrf.xu0.nsg13_hv_pmos[ids]  @n.xarrf.xu1.nsg13_hv_pmos[ids]  @n.xarrf.xu2.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu3.nsg13_hv_pmos[ids]  @n.xarrf.xu4.nsg13_hv_pmos[ids]  @n.xarrf.xu5.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu6.nsg13_hv_pmos[ids]  @n.xarrf.xu7.nsg13_hv_pmos[ids]  @n.xarrf.xu8.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu9.nsg13_hv_pmos[ids]  @n.xarrf.xu10.nsg13_hv_pmos[ids] @n.xarrf.xu11.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu12.nsg13_hv_pmos[ids] @n.xarrf.xu13.nsg13_hv_pmos[ids] @n.xarrf.xu14.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu15.nsg13_hv_pmos[ids] @n.xarrf.xu16.nsg13_hv_pmos[ids] @n.xarrf.xu17.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu0.nsg13_hv_pmos[ids]  @n.xarrs.xu1.nsg13_hv_pmos[ids]  @n.xarrs.xu2.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu3.nsg13_hv_pmos[ids]  @n.xarrs.xu4.nsg13_hv_pmos[ids]  @n.xarrs.xu5.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu6.nsg13_hv_pmos[ids]  @n.xarrs.xu7.nsg13_hv_pmos[ids]  @n.xarrs.xu8.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu9.nsg13_hv_pmos[ids]  @n.xarrs.xu10.nsg13_hv_pmos[ids] @n.xarrs.xu11.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu12.nsg13_hv_pmos[ids] @n.xarrs.xu13.nsg13_hv_pmos[ids] @n.xarrs.xu14.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu15.nsg13_hv_pmos[ids] @n.xarrs.xu16.nsg13_hv_pmos[ids] @n.xarrs.xu17.nsg13_hv_pmos[ids]
++ i(vq1f) i(vq2f) i(vq1s) i(vq2s)
 tran 20n 130u 0 20n
 
 * block currents, active and in power-down
@@ -85,23 +81,11 @@ meas tran i_bias_a      avg i(vbiasf) from=35u to=39.9u
 meas tran i_array_a     avg i(varrf)  from=35u to=39.9u
 meas tran i_bias_off_a  avg i(vbiasf) from=45u to=49.9u
 meas tran i_array_off_a avg i(varrf)  from=45u to=49.9u
-meas tran i_unit_a      avg @n.xarrf.xu0.nsg13_hv_pmos[ids] from=35u to=39.9u
+meas tran i_side_a      avg i(vq1f)   from=35u to=39.9u
 
 * waveforms for startup.py
-wrdata startup_fast.txt v(pwrf) @n.xbiasf.xm1.nsg13_hv_nmos[ids] v(vcm_f)
-+ @n.xarrf.xu0.nsg13_hv_pmos[ids]  @n.xarrf.xu1.nsg13_hv_pmos[ids]  @n.xarrf.xu2.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu3.nsg13_hv_pmos[ids]  @n.xarrf.xu4.nsg13_hv_pmos[ids]  @n.xarrf.xu5.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu6.nsg13_hv_pmos[ids]  @n.xarrf.xu7.nsg13_hv_pmos[ids]  @n.xarrf.xu8.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu9.nsg13_hv_pmos[ids]  @n.xarrf.xu10.nsg13_hv_pmos[ids] @n.xarrf.xu11.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu12.nsg13_hv_pmos[ids] @n.xarrf.xu13.nsg13_hv_pmos[ids] @n.xarrf.xu14.nsg13_hv_pmos[ids]
-+ @n.xarrf.xu15.nsg13_hv_pmos[ids] @n.xarrf.xu16.nsg13_hv_pmos[ids] @n.xarrf.xu17.nsg13_hv_pmos[ids]
-wrdata startup_slow.txt v(pwrs) @n.xbiass.xm1.nsg13_hv_nmos[ids] v(vcm_s)
-+ @n.xarrs.xu0.nsg13_hv_pmos[ids]  @n.xarrs.xu1.nsg13_hv_pmos[ids]  @n.xarrs.xu2.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu3.nsg13_hv_pmos[ids]  @n.xarrs.xu4.nsg13_hv_pmos[ids]  @n.xarrs.xu5.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu6.nsg13_hv_pmos[ids]  @n.xarrs.xu7.nsg13_hv_pmos[ids]  @n.xarrs.xu8.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu9.nsg13_hv_pmos[ids]  @n.xarrs.xu10.nsg13_hv_pmos[ids] @n.xarrs.xu11.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu12.nsg13_hv_pmos[ids] @n.xarrs.xu13.nsg13_hv_pmos[ids] @n.xarrs.xu14.nsg13_hv_pmos[ids]
-+ @n.xarrs.xu15.nsg13_hv_pmos[ids] @n.xarrs.xu16.nsg13_hv_pmos[ids] @n.xarrs.xu17.nsg13_hv_pmos[ids]
+wrdata startup_fast.txt v(pwrf) @n.xbiasf.xm1.nsg13_hv_nmos[ids] v(vcm_f) i(vq1f) i(vq2f)
+wrdata startup_slow.txt v(pwrs) @n.xbiass.xm1.nsg13_hv_nmos[ids] v(vcm_s) i(vq1s) i(vq2s)
 .endc
 
 .end

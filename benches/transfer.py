@@ -29,10 +29,10 @@ def read_reads(path, vdd_logic):
     return reads
 
 
-def figures(reads, v0=readout.V0):
+def figures(reads, v0=readout.V0, c2=readout.C2):
     temps = sorted(reads)
     vouts = [reads[temp] for temp in temps]
-    errors = readout.errors(temps, vouts, v0)
+    errors = readout.errors(temps, vouts, v0, c2)
     values = {"error_max_c": max(map(abs, errors)), "slope_mv_per_k": 1e3 * readout.slope(temps, vouts)}
     for temp, vout, error in zip(temps, vouts, errors):
         label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"

@@ -5,6 +5,8 @@ channel transfer, one read each at -40, 27 and 85 C
 
 .include channel.inc
 
+Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
+
 Venable_src enable_src 0 PWL(0 0 1u 0 1.002u {vdd_logic})
 Vhold_src   hold_src   0 0
 

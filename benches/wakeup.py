@@ -33,7 +33,7 @@ def figures(rows, temp, vdd, vdd_logic):
             raise readout.BadInput(f"read {read}: valid rose {len(valid)} times")
         end = fall - GUARD
         final = waveform.average(times, wave["vout"], end - FINAL_WINDOW, end)
-        kelvin_per_volt = (temp + readout.KELVIN) / (final + readout.V0)
+        kelvin_per_volt = readout.kelvin_per_volt(final, readout.V0, (temp + readout.KELVIN) / (final + readout.V0), readout.C2)
         band = BAND_C / kelvin_per_volt
         settle = waveform.settled_after(times, wave["vout"], final, band, rise, end)
         at_valid = waveform.value_at(times, wave["vout"], valid[0])
@@ -53,6 +53,7 @@ def figures(rows, temp, vdd, vdd_logic):
             values["i_cin_vcm_na"] = max(values["i_cin_vcm_na"], 1e9 * CIN * abs(slope))
 
     values["v_junction_max_v"] = max(max(map(abs, wave["q1"])), max(map(abs, wave["q2"])))
+    values["v_npn_min_v"] = min(min(wave["q1"]), min(wave["q2"]))
     return values
 
 

@@ -5,9 +5,11 @@ channel wake-up, two reads between power-downs
 
 .include channel.inc
 
-* power-down, read, power-down, read, power-down
+Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
+
+* power-down, read, a 150 ns enable pulse, read, power-down
 Venable_src enable_src 0 PWL(0 0 2u 0 2.002u {vdd_logic} 36u {vdd_logic} 36.002u 0
-+ 40u 0 40.002u {vdd_logic} 74u {vdd_logic} 74.002u 0)
++ 36.15u 0 36.152u {vdd_logic} 74u {vdd_logic} 74.002u 0)
 Vhold_src   hold_src   0 0
 
 .control

@@ -2,7 +2,7 @@
 * bias.sp    beta-multiplier bias, start-up and vcm follower
 * ------------------------------------------------------------------------------
 
-.subckt bias vdd vss pwr pwr_b iarray iamp vcm
+.subckt bias vdd vss pwr pwr_b iarray iamp vcm vcm_sense
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
@@ -61,8 +61,10 @@ XRV3 tap   sbot  vss rppd w=0.5u l=192u b=0
 XRV4 sbot  vss   vss rppd w=0.5u l=192u b=0
 
 * unity-gain follower
+* The feedback input is a port of its own (vcm_sense), joined to vcm where the
+* block is used, so that a bench can open the loop at that port.
 XF1 fd    tap  ftail vss sg13_hv_nmos w=20u l=2u ng=2      $ input pair, 15 uA each
-XF2 vcm   vcm  ftail vss sg13_hv_nmos w=20u l=2u ng=2
+XF2 vcm   vcm_sense ftail vss sg13_hv_nmos w=20u l=2u ng=2
 XF3 fd    fd   vdd   vdd sg13_hv_pmos w=8u  l=2u ng=1      $ mirror load
 XF4 vcm   fd   vdd   vdd sg13_hv_pmos w=8u  l=2u ng=1
 XF5 ftail vn   vss   vss sg13_hv_nmos w=30u l=4u ng=3      $ 30 uA tail, 6 x XM1

@@ -2,22 +2,22 @@
 * sequencer_cosim.sp    co-simulated sequencer behind XSPICE bridges
 * ------------------------------------------------------------------------------
 
-.subckt sequencer_cosim vdd_logic vss clk rst_n enable hold
+.subckt sequencer_cosim vdd_logic vss clk rst_n enable hold supply_ok
 + pwr az int samp xa xb chop off
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17
 + valid
 
 * input bridges
 * One threshold at mid-supply, so a slow input edge never reads as unknown.
-Ainputs [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(hold vss)]
-+ [dclk drst_n denable dhold] input_bridge
+Ainputs [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(hold vss) %vd(supply_ok vss)]
++ [dclk drst_n denable dhold dsupply_ok] input_bridge
 .model input_bridge adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
 
 * sequencer, Verilator build of the RTL
 * Icarus's run-time library cannot start a second run in one ngspice process,
 * so a deck with several transients co-simulates the Verilator build, whose
 * thin top has one input and one output vector. Bits enter MSB first.
-Asequencer [dclk drst_n denable dhold]
+Asequencer [dclk drst_n denable dhold dsupply_ok]
 + [dpwr daz dint dsamp dxa dxb dchop doff
 + ds17 ds16 ds15 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dvalid] sequencer_model

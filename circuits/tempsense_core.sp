@@ -8,17 +8,18 @@
 .include amplifier.sp
 .include sc_network.sp
 .include level_shifter.sp
+.include supply_detector.sp
 
-.subckt tempsense_core vdd vss vdd_logic vref outp outn pwr az int samp xa xb chop off
+.subckt tempsense_core vdd vss vdd_logic vref outp outn supply_ok pwr az int samp xa xb chop off
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17
 
 * ------------------------------------------------------------------------------
 * Analog blocks
 * ------------------------------------------------------------------------------
 
-Xbias  vdd vss hv_pwr hv_pwr_b iarray iamp vcm bias
+Xbias  vdd vss hv_pwr hv_pwr_b iarray iamp vcm vcm bias
 
-Xarray vdd vss hv_pwr hv_pwr_b iarray
+Xarray vdd vss hv_pwr hv_pwr_b iarray gate gate
 + hv_s0 hv_s1 hv_s2 hv_s3 hv_s4 hv_s5 hv_s6 hv_s7 hv_s8 hv_s9 hv_s10 hv_s11 hv_s12 hv_s13 hv_s14 hv_s15 hv_s16 hv_s17
 + hv_s0_b hv_s1_b hv_s2_b hv_s3_b hv_s4_b hv_s5_b hv_s6_b hv_s7_b hv_s8_b hv_s9_b hv_s10_b hv_s11_b hv_s12_b hv_s13_b hv_s14_b hv_s15_b hv_s16_b hv_s17_b
 + q1 q2 array
@@ -34,32 +35,36 @@ Xsc    vdd vss hv_pwr hv_pwr_b q1 q2 sump sumn outp outn vcm vref
 * Level shifters
 * ------------------------------------------------------------------------------
 
-XLpwr   vdd vss vdd_logic pwr   hv_pwr   hv_pwr_b   level_shifter
-XLaz    vdd vss vdd_logic az    hv_az    hv_az_b    level_shifter
-XLint   vdd vss vdd_logic int   hv_int   hv_int_b   level_shifter
-XLsamp  vdd vss vdd_logic samp  hv_samp  hv_samp_b  level_shifter
-XLxa    vdd vss vdd_logic xa    hv_xa    hv_xa_b    level_shifter
-XLxb    vdd vss vdd_logic xb    hv_xb    hv_xb_b    level_shifter
-XLchop  vdd vss vdd_logic chop  hv_chop  hv_chop_b  level_shifter
-XLoff   vdd vss vdd_logic off   hv_off   hv_off_b   level_shifter
-XLs0    vdd vss vdd_logic s0    hv_s0    hv_s0_b    level_shifter
-XLs1    vdd vss vdd_logic s1    hv_s1    hv_s1_b    level_shifter
-XLs2    vdd vss vdd_logic s2    hv_s2    hv_s2_b    level_shifter
-XLs3    vdd vss vdd_logic s3    hv_s3    hv_s3_b    level_shifter
-XLs4    vdd vss vdd_logic s4    hv_s4    hv_s4_b    level_shifter
-XLs5    vdd vss vdd_logic s5    hv_s5    hv_s5_b    level_shifter
-XLs6    vdd vss vdd_logic s6    hv_s6    hv_s6_b    level_shifter
-XLs7    vdd vss vdd_logic s7    hv_s7    hv_s7_b    level_shifter
-XLs8    vdd vss vdd_logic s8    hv_s8    hv_s8_b    level_shifter
-XLs9    vdd vss vdd_logic s9    hv_s9    hv_s9_b    level_shifter
-XLs10   vdd vss vdd_logic s10   hv_s10   hv_s10_b   level_shifter
-XLs11   vdd vss vdd_logic s11   hv_s11   hv_s11_b   level_shifter
-XLs12   vdd vss vdd_logic s12   hv_s12   hv_s12_b   level_shifter
-XLs13   vdd vss vdd_logic s13   hv_s13   hv_s13_b   level_shifter
-XLs14   vdd vss vdd_logic s14   hv_s14   hv_s14_b   level_shifter
-XLs15   vdd vss vdd_logic s15   hv_s15   hv_s15_b   level_shifter
-XLs16   vdd vss vdd_logic s16   hv_s16   hv_s16_b   level_shifter
-XLs17   vdd vss vdd_logic s17   hv_s17   hv_s17_b   level_shifter
+* While vdd_logic is absent or low, every shifter is held in its power-down
+* state and the sequencer is cleared.
+Xdetect vdd vss vdd_logic good bad supply_ok supply_detector
+
+XLpwr   vdd vss vdd_logic pwr   hv_pwr   hv_pwr_b good bad level_shifter
+XLaz    vdd vss vdd_logic az    hv_az    hv_az_b good bad level_shifter
+XLint   vdd vss vdd_logic int   hv_int   hv_int_b good bad level_shifter
+XLsamp  vdd vss vdd_logic samp  hv_samp  hv_samp_b good bad level_shifter
+XLxa    vdd vss vdd_logic xa    hv_xa    hv_xa_b good bad level_shifter
+XLxb    vdd vss vdd_logic xb    hv_xb    hv_xb_b good bad level_shifter
+XLchop  vdd vss vdd_logic chop  hv_chop  hv_chop_b good bad level_shifter
+XLoff   vdd vss vdd_logic off   hv_off   hv_off_b good bad level_shifter
+XLs0    vdd vss vdd_logic s0    hv_s0    hv_s0_b good bad level_shifter
+XLs1    vdd vss vdd_logic s1    hv_s1    hv_s1_b good bad level_shifter
+XLs2    vdd vss vdd_logic s2    hv_s2    hv_s2_b good bad level_shifter
+XLs3    vdd vss vdd_logic s3    hv_s3    hv_s3_b good bad level_shifter
+XLs4    vdd vss vdd_logic s4    hv_s4    hv_s4_b good bad level_shifter
+XLs5    vdd vss vdd_logic s5    hv_s5    hv_s5_b good bad level_shifter
+XLs6    vdd vss vdd_logic s6    hv_s6    hv_s6_b good bad level_shifter
+XLs7    vdd vss vdd_logic s7    hv_s7    hv_s7_b good bad level_shifter
+XLs8    vdd vss vdd_logic s8    hv_s8    hv_s8_b good bad level_shifter
+XLs9    vdd vss vdd_logic s9    hv_s9    hv_s9_b good bad level_shifter
+XLs10   vdd vss vdd_logic s10   hv_s10   hv_s10_b good bad level_shifter
+XLs11   vdd vss vdd_logic s11   hv_s11   hv_s11_b good bad level_shifter
+XLs12   vdd vss vdd_logic s12   hv_s12   hv_s12_b good bad level_shifter
+XLs13   vdd vss vdd_logic s13   hv_s13   hv_s13_b good bad level_shifter
+XLs14   vdd vss vdd_logic s14   hv_s14   hv_s14_b good bad level_shifter
+XLs15   vdd vss vdd_logic s15   hv_s15   hv_s15_b good bad level_shifter
+XLs16   vdd vss vdd_logic s16   hv_s16   hv_s16_b good bad level_shifter
+XLs17   vdd vss vdd_logic s17   hv_s17   hv_s17_b good bad level_shifter
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -73,6 +78,10 @@ XWq1     q1     vss cparasitic c=80f
 XWq2     q2     vss cparasitic c=80f
 XWoutp   outp   vss cparasitic c=60f
 XWoutn   outn   vss cparasitic c=60f
+
+* detector lines along the shifter row
+XWgood  good     vss cparasitic c=150f
+XWbad   bad      vss cparasitic c=150f
 
 * control lines from the shifter row
 XWpwr   hv_pwr   vss cparasitic c=60f

@@ -10,10 +10,13 @@ hacdietempsense design review record
 ===========
 
 The channel plan was reviewed twice by reading the requirements, the plan, the
-seed paper and the kit's model files, with arithmetic and no simulation. Every
-finding is listed below with the case that fails, its severity, the fix taken
-or the reason for none, and the bench, test or run that covers it. Figures of
-the runs are given in the datasheet, with the run that made each.
+seed paper and the kit's model files, with arithmetic and no simulation. The
+first channel at transistor level was then reviewed by reading it block by
+block and running its benches again at other crossings and draws (R3-1 to
+R3-9), and the repairs were reviewed once more by reading (R3-10 and R3-11).
+Every finding is listed below with the case that fails, its severity, the fix
+taken or the reason for none, and the bench, test or run that covers it.
+Figures of the runs are given in the datasheet, with the run that made each.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +100,9 @@ the runs are given in the datasheet, with the run that made each.
      - blocks the error and wake-up rows
      - The gate line is driven by a buffer during power-up (array block), and
        the start-up bench loads the bias with the full array.
-     - startup bench, t_unit_us (project row unit_settling, 11 us)
+     - startup bench, t_side_us (project row unit_settling, 11 us); the
+       array is drawn now, so the bench reads the two side currents of nine
+       units each outside the array, where the extracted netlist keeps them
    * - R2-2
      - Hold with the ADC connected. With CIN off the summing nodes the feedback
        factor is near 0.65, and an ADC load moves the second pole, so the
@@ -114,3 +119,94 @@ the runs are given in the datasheet, with the run that made each.
      - The advance request is one flip-flop that enable does not clear, only it
        updates the pointer, and illegal pointer values map to 0.
      - sequencer tests (abort on the advance edge, forced illegal pointer)
+   * - R3-1
+     - sc_network drew CIN as one 13,333 um2 cap_cmim, beyond the 5,625 um2
+       that the kit's DRC allows per MIM device (MIM.g) and the 8 pF of the
+       PCell. Unequal squares carried unequal perimeter, so COFF/CF was
+       0.30042 and every read 1.8 to 2.3 mV low.
+     - blocks drawing, erodes the error row
+     - CIN, CF and COFF from one 0.4 pF unit (16.33 um square), 50, 10 and 3
+       units a side, each unit a separate instance.
+     - caps bench on both sides at every corner (project rows
+       cap_ratio_input and cap_ratio_offset, 0.1 %); planted circuit fault
+       with one COFF unit on the wrong reference; transfer bench
+   * - R3-2
+     - Error at fast_hot 0.83 C on one pointer, 0.64 C of it the npn's own
+       curvature after V0, a bowl high at both ends. Unit mismatch under
+       rotation and COFF/CF mismatch would leave parts near 0.98 C.
+     - erodes the error row to nothing
+     - A fixed second-order term in the readout, T = Tlin + C2 (Tlin - 27 C)^2,
+       with V0 and C2 fitted together on the npn bench at tt and used
+       unchanged at every corner; the gain trim at 27 C stays the only trim.
+     - npn bench (fit_c2_per_k, error_readout_c at each corner), transfer
+       bench at every corner, make mismatch
+   * - R3-3
+     - vdd at 3.3 V with vdd_logic at 0. Both outputs of every level shifter
+       sat near vdd, vdd drew 762 uA, vref was loaded by 430 uA through the
+       COFF reference selectors, and a vdd_logic ramp stopped the transient
+       near 0.56 V.
+     - blocks function and the power-down row in a real power sequence
+     - A vdd_logic detector in the vdd domain (supply_detector, 0.15 uA while
+       vdd_logic is up, Schmitt trigger so that a slow ramp draws no
+       crowbar current) holds every shifter in its power-down state through
+       two devices in each shifter.
+     - supply bench (project rows logic_absent_current and
+       logic_ramp_current, 1 uA at fast_hot), level_shifter bench
+   * - R3-4
+     - hold raised at 20.1 us and lowered at 27.6 us of a read moved off and
+       the steering mid-transfer; Vout was 750.6 mV in place of 61.5 mV and
+       valid still rose.
+     - blocks function in the test mode
+     - hold captured once, at the start of a read.
+     - sequencer test "hold" (logic bench), with mutants in the unit tests
+   * - R3-5
+     - The abort test accepted either pointer for aborts at cycles 112 and
+       113, and the Verilator wrapper that the channel runs was never checked.
+     - erodes coverage
+     - Exact expected pointer for every abort cycle; a testbench of the
+       wrapper checks the cycle table, the s0 to s17 order and each input bit.
+     - logic bench; planted logic fault (advance flop cleared by enable)
+   * - R3-6
+     - The stability and noise benches fed the amplifier an ideal 10 uA and
+       18 uA into each npn.
+     - hides corner effects
+     - Both benches take iamp and vcm from the bias block and steer the array
+       to the real 2 and 34 uA states.
+     - stability bench, noise bench
+   * - R3-7
+     - The noise estimate counted the vcm noise on both CIN plates as
+       independent and left out the noise stored on CF when auto-zero opens.
+     - misstates a stretch figure
+     - Each sampled term is taken across both sides, so the common vcm noise
+       drops out as in the read, and the auto-zero state is added. vcm was
+       not filtered further, since it reaches the read only as common mode.
+     - noise bench (estimate from .noise)
+   * - R3-8
+     - At every power-down the CIN plates fell from vcm to vss in nanoseconds
+       and pulled both npn nodes to about -0.66 V, forward-biasing the
+       collector-substrate junction.
+     - reliability, substrate injection
+     - The plate pull-downs are current limited (0.25 us ramp) and the npn
+       ties are 8/0.45 um (about 4 mS), so the nodes stay above -50 mV.
+     - wakeup bench, v_npn_min_v (project row npn_node_min, -0.1 V)
+   * - R3-9
+     - .ci/run installed ngspice and Icarus but not Verilator, which the
+       channel decks co-simulate.
+     - CI on a fresh machine
+     - .ci/run installs Verilator and KLayout too where they are missing.
+     - .ci/run
+   * - R3-10
+     - A 150 ns enable pulse at fast_hot. A plate ramp slow enough for weak
+       ties would still hold charge when the read restarts.
+     - reliability, unseen by the junction row
+     - The ramp ends within 0.25 us, before the read can restart.
+     - wakeup bench, which now holds a 150 ns enable pulse between its reads
+       (project row npn_node_min)
+   * - R3-11
+     - A vdd_logic dip that forces the shifters while the flip-flops keep
+       their state left valid high on an output at vss, or let a corrupted
+       integral through.
+     - blocks function in a brown-out
+     - The detector also clears the sequencer like enable low (supply_ok).
+     - supply bench with dips in transfer 1 and after valid (project rows
+       dip_restart and dip_read); sequencer test "supply"

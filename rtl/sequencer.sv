@@ -9,6 +9,7 @@ module sequencer (
     input  logic        rst_n,
     input  logic        enable,
     input  logic        hold,
+    input  logic        supply_ok,
     output logic        pwr,
     output logic        az,
     output logic        integ,
@@ -30,10 +31,10 @@ module sequencer (
     // Enable and hold synchronisers
     // ---------------------------------------------------------------------------
 
-    // enable low clears the whole read state without a clock, so the pointer
-    // and its advance request are kept outside this reset
+    // enable low or a supply dip clears the whole read state without a clock,
+    // so the pointer and its advance request are kept outside this reset
     logic clear_n;
-    assign clear_n = rst_n & enable;
+    assign clear_n = rst_n & enable & supply_ok;
 
     logic enable_meta, enable_sync;
 
@@ -100,13 +101,14 @@ module sequencer (
     logic [6:0]  next;
     logic [17:0] steer;
     logic        steer_load;
+    logic        hold_read;
 
     assign next = !pwr ? 7'd0 : count == LAST ? LAST : count + 7'd1;
 
     always_comb begin
         if (next < 7'd32)
             steer = EVEN;
-        else if (hold_sync || next < 7'd66)
+        else if (hold_read || next < 7'd66)
             steer = single(unit, 0);
         else if (next < 7'd82)
             steer = ~single(unit, 1);
@@ -125,30 +127,35 @@ module sequencer (
     // Registered outputs
     // ---------------------------------------------------------------------------
 
+    // hold is taken once, on the edge of cycle 0, because a hold edge during
+    // the transfers would mix the steering and off of the two cycle tables.
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) begin
-            pwr   <= 1'b0;
-            count <= 7'd0;
-            az    <= 1'b0;
-            integ <= 1'b0;
-            samp  <= 1'b0;
-            xa    <= 1'b0;
-            xb    <= 1'b0;
-            chop  <= 1'b0;
-            off   <= 1'b0;
-            s     <= 18'd0;
-            valid <= 1'b0;
+            hold_read <= 1'b0;
+            pwr       <= 1'b0;
+            count     <= 7'd0;
+            az        <= 1'b0;
+            integ     <= 1'b0;
+            samp      <= 1'b0;
+            xa        <= 1'b0;
+            xb        <= 1'b0;
+            chop      <= 1'b0;
+            off       <= 1'b0;
+            s         <= 18'd0;
+            valid     <= 1'b0;
         end else if (enable_sync) begin
-            pwr   <= 1'b1;
-            count <= next;
-            az    <= next < 7'd48;
-            integ <= next >= 7'd49;
-            samp  <= next < 7'd64 || (next >= 7'd81 && next < 7'd96) || next >= 7'd113;
-            xa    <= next >= 7'd65 && next < 7'd80;
-            xb    <= next >= 7'd97 && next < 7'd112;
-            chop  <= next >= 7'd82 && next < 7'd114;
-            off   <= hold_sync || next < 7'd66 || next >= 7'd98;
-            valid <= next >= LAST;
+            if (!pwr)
+                hold_read <= hold_sync;
+            pwr       <= 1'b1;
+            count     <= next;
+            az        <= next < 7'd48;
+            integ     <= next >= 7'd49;
+            samp      <= next < 7'd64 || (next >= 7'd81 && next < 7'd96) || next >= 7'd113;
+            xa        <= next >= 7'd65 && next < 7'd80;
+            xb        <= next >= 7'd97 && next < 7'd112;
+            chop      <= next >= 7'd82 && next < 7'd114;
+            off       <= hold_read || next < 7'd66 || next >= 7'd98;
+            valid     <= next >= LAST;
             if (steer_load)
                 s <= steer;
         end

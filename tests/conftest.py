@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# conftest.py    puts the bench scripts on the import path
+# conftest.py    puts the bench and mismatch scripts on the import path
 # ------------------------------------------------------------------------------
 
 import sys
@@ -7,3 +7,4 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "mismatch"))

@@ -6,16 +6,17 @@
 
 module sequencer_reset_tb;
 
-    logic clk    = 1'b0;
-    logic rst_n  = 1'b0;
-    logic enable = 1'bx;
-    logic hold   = 1'bx;
+    logic clk       = 1'b0;
+    logic rst_n     = 1'b0;
+    logic enable    = 1'bx;
+    logic hold      = 1'bx;
+    logic supply_ok = 1'bx;
 
     logic        pwr, az, integ, samp, xa, xb, chop, off, valid;
     logic [17:0] s;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .hold,
+        .clk, .rst_n, .enable, .hold, .supply_ok,
         .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid
     );
 
@@ -60,15 +61,17 @@ module sequencer_reset_tb;
     // Stimulus
     // ---------------------------------------------------------------------------
 
-    // enable and hold stay unknown during reset, which must dominate them
+    // enable, hold and supply_ok stay unknown during reset, which must
+    // dominate them
     initial begin
         int unknowns;
 
         repeat (4) @(posedge clk);
         @(negedge clk);
-        enable = 1'b0;
-        hold   = 1'b0;
-        rst_n  = 1'b1;
+        enable    = 1'b0;
+        hold      = 1'b0;
+        supply_ok = 1'b1;
+        rst_n     = 1'b1;
         repeat (4) @(posedge clk);
 
         @(negedge clk);
@@ -83,6 +86,15 @@ module sequencer_reset_tb;
         @(negedge clk);
         enable = 1'b1;
         repeat (40) @(posedge clk);
+
+        // supply dip during the second read, then a whole read
+        @(negedge clk);
+        supply_ok = 1'b0;
+        repeat (4) @(posedge clk);
+
+        @(negedge clk);
+        supply_ok = 1'b1;
+        repeat (130) @(posedge clk);
 
         #20;
         unknowns = 0;

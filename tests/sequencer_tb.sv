@@ -6,19 +6,21 @@
 
 module sequencer_tb;
 
-    localparam real PERIOD = 250.0;
-    localparam int  UNITS  = 18;
+    import sequencer_table::*;
 
-    logic clk    = 1'b0;
-    logic rst_n  = 1'b0;
-    logic enable = 1'b0;
-    logic hold   = 1'b0;
+    localparam real PERIOD = 250.0;
+
+    logic clk       = 1'b0;
+    logic rst_n     = 1'b0;
+    logic enable    = 1'b0;
+    logic hold      = 1'b0;
+    logic supply_ok = 1'b1;
 
     logic        pwr, az, integ, samp, xa, xb, chop, off, valid;
     logic [17:0] s;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .hold,
+        .clk, .rst_n, .enable, .hold, .supply_ok,
         .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid
     );
 
@@ -34,64 +36,35 @@ module sequencer_tb;
     endtask
 
     // -------------------------------------------------------------------------
-    // Reference table
+    // Read helpers
     // -------------------------------------------------------------------------
-
-    function automatic logic [17:0] only(input int unit);
-        return 18'b1 << (unit % UNITS);
-    endfunction
-
-    function automatic logic [26:0] expected(input int n, input int p, input bit frozen);
-        logic [17:0] steer;
-        logic        off_line;
-
-        if (n < 32)       steer = 18'h15555;
-        else if (frozen)  steer = only(p);
-        else if (n < 66)  steer = only(p);
-        else if (n < 82)  steer = ~only(p + 1);
-        else if (n < 98)  steer = ~only(p + 3);
-        else              steer = only(p + 2);
-
-        off_line = frozen || !(n >= 66 && n < 98);
-
-        return {1'b1,
-                n < 48,
-                n >= 49,
-                n < 64 || (n >= 81 && n < 96) || n >= 113,
-                n >= 65 && n < 80,
-                n >= 97 && n < 112,
-                n >= 82 && n < 114,
-                off_line,
-                steer,
-                n >= 118};
-    endfunction
 
     function automatic logic [26:0] lines();
         return {pwr, az, integ, samp, xa, xb, chop, off, s, valid};
     endfunction
 
-    function automatic string show(input logic [26:0] value);
-        return $sformatf("pwr %b az %b int %b samp %b xa %b xb %b chop %b off %b s %b valid %b",
-                         value[26], value[25], value[24], value[23], value[22], value[21],
-                         value[20], value[19], value[18:1], value[0]);
-    endfunction
+    // Times within a read run from the rise of enable, which comes midway
+    // between clock edges, so no event of a test meets an edge.
+    realtime read_start;
 
-    // -------------------------------------------------------------------------
-    // Read helpers
-    // -------------------------------------------------------------------------
-
-    // Raise enable mid-cycle and expect cycle 0 on the third rising edge:
-    // two synchroniser flops, then the output register.
-    task automatic start_read();
-        @(negedge clk);
-        enable = 1'b1;
+    // cycle 0 on the third rising edge: two synchroniser flops, then the
+    // output register
+    task automatic await_cycle_zero(input string cause);
         for (int edge_index = 1; edge_index <= 3; edge_index++) begin
             @(posedge clk);
             #10;
             checks++;
             if (edge_index < 3 && lines() !== 27'd0)
-                fail($sformatf("output before cycle 0, edge %0d: %s", edge_index, show(lines())));
+                fail($sformatf("output before cycle 0 after %s, edge %0d: %s",
+                               cause, edge_index, show(lines())));
         end
+    endtask
+
+    task automatic start_read();
+        @(negedge clk);
+        enable     = 1'b1;
+        read_start = $realtime;
+        await_cycle_zero("enable");
     endtask
 
     // Compare cycles first .. last, sampled 10 ns after each rising edge;
@@ -142,10 +115,18 @@ module sequencer_tb;
             fail($sformatf("pointer %0d, expected %0d", dut.pointer, want));
     endtask
 
+    task automatic expect_cleared(input string cause);
+        checks++;
+        if (lines() !== 27'd0 || dut.count !== 7'd0)
+            fail($sformatf("%s did not clear at once: %s count %0d",
+                           cause, show(lines()), dut.count));
+    endtask
+
     task automatic do_reset();
-        rst_n  = 1'b0;
-        enable = 1'b0;
-        hold   = 1'b0;
+        rst_n     = 1'b0;
+        enable    = 1'b0;
+        hold      = 1'b0;
+        supply_ok = 1'b1;
         repeat (3) @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
@@ -204,20 +185,12 @@ module sequencer_tb;
         #40;
         enable = 1'b0;
         #1;
-        checks++;
-        if (lines() !== 27'd0 || dut.count !== 7'd0)
-            fail($sformatf("enable pulse did not clear at once: %s count %0d",
-                           show(lines()), dut.count));
+        expect_cleared("enable pulse");
         #149;
         enable = 1'b1;
 
         // 50 ns before the next edge, so cycle 0 falls on the third edge
-        for (int edge_index = 1; edge_index <= 3; edge_index++) begin
-            @(posedge clk);
-            #10;
-            if (edge_index < 3 && lines() !== 27'd0)
-                fail($sformatf("output before the restarted cycle 0: %s", show(lines())));
-        end
+        await_cycle_zero("enable pulse");
         check_cycles(0, 124, p, 1'b0);
         stop_read(4);
         expect_pointer(4);
@@ -226,7 +199,7 @@ module sequencer_tb;
     // enable falling near the edges that request and make the pointer step
     task automatic test_abort();
         int  p = 0;
-        int  stepped;
+        int  want;
         real edge_time;
         real offsets[3] = '{-0.001, 0.0, 0.001};
         int  targets[4] = '{111, 112, 113, 114};
@@ -240,19 +213,23 @@ module sequencer_tb;
             enable = 1'b0;
             repeat (3) @(posedge clk);
             #1;
-            stepped = (p + 4) % UNITS;
+
+            // The edge that ends cycle 111 sets the advance request, which
+            // enable does not clear, so the pointer steps exactly when enable
+            // is still high just before that edge.
+            if (targets[t] > 112 || (targets[t] == 112 && offsets[o] >= 0.0))
+                want = (p + 4) % UNITS;
+            else
+                want = p;
             checks++;
-            if (dut.pointer >= UNITS)
-                fail($sformatf("illegal pointer %0d after abort at cycle %0d", dut.pointer, targets[t]));
-            else if (targets[t] <= 111 && dut.pointer != p)
-                fail($sformatf("pointer stepped on a read aborted at cycle %0d", targets[t]));
-            else if (targets[t] >= 114 && dut.pointer != stepped)
-                fail($sformatf("pointer kept on a read aborted at cycle %0d", targets[t]));
-            else if (dut.pointer != p && dut.pointer != stepped)
-                fail($sformatf("pointer %0d is neither %0d nor %0d", dut.pointer, p, stepped));
+            if (dut.pointer !== 5'(want))
+                fail($sformatf("pointer %0d after abort at cycle %0d%+0.3f ns, expected %0d",
+                               dut.pointer, targets[t], offsets[o], want));
             $display("abort at cycle %0d%+0.3f ns: pointer %0d -> %0d",
                      targets[t], offsets[o], p, dut.pointer);
-            p = dut.pointer;
+
+            // carry on from the pointer reached, so one miss is counted once
+            p = dut.pointer < UNITS ? int'(dut.pointer) : 0;
         end
     endtask
 
@@ -288,6 +265,125 @@ module sequencer_tb;
         expect_pointer(4);
     endtask
 
+    // -------------------------------------------------------------------------
+    // Hold captured once a read
+    // -------------------------------------------------------------------------
+
+    // hold moves at 20.1 us (transfer 1) and 27.6 us (transfer 2), and every
+    // read must follow the table of the hold level seen at its start
+    task automatic test_hold();
+        int p = 0;
+        bit early[5] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
+        bit late[5]  = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
+        bit level;
+
+        hold = 1'b0;
+        foreach (early[read]) begin
+            level = hold;
+            start_read();
+            fork
+                begin
+                    #(read_start + 20100.0 - $realtime);
+                    hold = early[read];
+                    #7500.0;
+                    hold = late[read];
+                end
+            join_none
+            check_cycles(0, 124, p, level);
+            stop_read(8);
+            p = (p + 4) % UNITS;
+            expect_pointer(p);
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Supply dips
+    // -------------------------------------------------------------------------
+
+    // supply_ok low for whole cycles from a time within the read, then the
+    // read must start again from cycle 0
+    task automatic supply_dip(input real at, input int cycles);
+        #(read_start + at - $realtime);
+        supply_ok = 1'b0;
+        #1;
+        expect_cleared("supply dip");
+        repeat (cycles) begin
+            @(posedge clk);
+            #10;
+            checks++;
+            if (lines() !== 27'd0)
+                fail($sformatf("output during a supply dip: %s", show(lines())));
+        end
+        #(read_start + at + cycles * PERIOD - $realtime);
+        supply_ok = 1'b1;
+        await_cycle_zero("supply dip");
+    endtask
+
+    task automatic test_supply();
+        int p = 0;
+        hold = 1'b0;
+
+        // 1 us at 31 us, after valid and after the pointer step
+        start_read();
+        check_cycles(0, 121, p, 1'b0);
+        supply_dip(31000.0, 4);
+        p = (p + 4) % UNITS;
+        expect_pointer(p);
+        check_cycles(0, 124, p, 1'b0);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        expect_pointer(p);
+
+        // 1 us at 18 us, in transfer 1: valid only after a whole new read
+        start_read();
+        check_cycles(0, 68, p, 1'b0);
+        supply_dip(18000.0, 4);
+        expect_pointer(p);
+        check_cycles(0, 124, p, 1'b0);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        expect_pointer(p);
+
+        // 150 ns between two edges during sample 1
+        start_read();
+        check_cycles(0, 60, p, 1'b0);
+        #40;
+        supply_ok = 1'b0;
+        #1;
+        expect_cleared("supply pulse");
+        #149;
+        supply_ok = 1'b1;
+        await_cycle_zero("supply pulse");
+        check_cycles(0, 124, p, 1'b0);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        expect_pointer(p);
+
+        // enable raised during a dip starts no read until supply_ok returns
+        @(negedge clk);
+        supply_ok = 1'b0;
+        repeat (2) @(negedge clk);
+        enable = 1'b1;
+        repeat (8) begin
+            @(posedge clk);
+            #10;
+            checks++;
+            if (lines() !== 27'd0)
+                fail($sformatf("read started during a supply dip: %s", show(lines())));
+        end
+        @(negedge clk);
+        supply_ok = 1'b1;
+        await_cycle_zero("supply return");
+        check_cycles(0, 124, p, 1'b0);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        expect_pointer(p);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Test selection
+    // -------------------------------------------------------------------------
+
     initial begin
         void'($value$plusargs("test=%s", test));
         do_reset();
@@ -296,6 +392,8 @@ module sequencer_tb;
         else if (test == "pulse")   test_pulse();
         else if (test == "abort")   test_abort();
         else if (test == "illegal") test_illegal();
+        else if (test == "hold")    test_hold();
+        else if (test == "supply")  test_supply();
         else                        fail({"unknown test ", test});
         if (checks == 0)
             fail("no check ran");

@@ -41,3 +41,20 @@ def test_shifted_zero_is_found():
 def test_needs_trim_temperature():
     with pytest.raises(readout.BadInput):
         npn.figures([row for row in rows() if row[0] != 27.0])
+
+
+def test_curvature_is_fitted():
+    # a sweep that reads T - c (T - 27)^2 through V0 alone: the fit finds C2 = c
+    # and leaves no error, while V0 alone cannot
+    slope = 20 * BOLTZMANN_Q * math.log(17)
+    curvature = 1.5e-4
+    table = []
+    for temp in range(-40, 86):
+        seen = temp - curvature * (temp - 27) ** 2
+        dvbe = (slope * (seen + readout.KELVIN - 14.0)) / 20
+        table.append([float(temp), dvbe, dvbe, 0.65, 0.65 + dvbe])
+    values = npn.figures(table)
+    assert values["fit_c2_per_k"] == pytest.approx(curvature, rel=0.02)
+    assert values["fit_v0_shift_mv"] == pytest.approx(1e3 * slope * 14.0, abs=0.2)
+    assert abs(values["error_fit_c"]) < 0.01
+    assert abs(values["error_v0_c"]) > 0.2

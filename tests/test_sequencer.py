@@ -2,6 +2,8 @@
 # test_sequencer.py    sequencer testbenches and the logic bench
 # ------------------------------------------------------------------------------
 
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,22 +14,32 @@ import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 DESIGN = ROOT / "rtl" / "sequencer.sv"
+WRAPPER = ROOT / "rtl" / "sequencer_vector.sv"
+
+UNITS = 18
 
 
 def run_check(design, test, workdir):
     image = Path(workdir) / "check.vvp"
-    logic.compile_image([logic.CHECK_BENCH, design], image)
+    logic.compile_image([logic.TABLE, logic.CHECK_BENCH, design], image)
     text = logic.run_image(image, [f"+test={test}"])
     return logic.read_count(text, "failures"), logic.read_count(text, "checks"), text
 
 
-def mutant(tmp_path, old, new):
-    text = DESIGN.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "sequencer.sv"
-    path.write_text(text.replace(old, new))
+def mutant(tmp_path, *edits, source=DESIGN):
+    text = source.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / source.name
+    path.write_text(text)
     return path
+
+
+def wrapper_mutant(tmp_path, *edits):
+    return mutant(tmp_path, *edits, source=WRAPPER)
 
 
 # ------------------------------------------------------------------------------
@@ -46,17 +58,26 @@ def test_pointer_sequence(tmp_path):
     assert "pointer sequence 0 4 8 12 16 2 6 10 14 0 4 8" in text
 
 
-def test_abort_leaves_legal_pointer(tmp_path):
+# The request flop is set by the edge that ends cycle 111 and enable does not
+# clear it, so the pointer steps exactly when enable is still high before that
+# edge, which is the edge of cycle 112.
+def test_abort_pointer_is_exact(tmp_path):
     _, _, text = run_check(DESIGN, "abort", tmp_path)
-    steps = [line for line in text.splitlines() if line.startswith("abort at cycle")]
-    assert len(steps) == 12
-    for line in steps:
-        before, after = (int(value) for value in line.split("pointer ")[1].split(" -> "))
-        assert after in (before, (before + 4) % 18), line
+    pattern = re.compile(r"abort at cycle (\d+)([+-][\d.]+) ns: pointer (\d+) -> (\d+)")
+    steps = [pattern.fullmatch(line) for line in text.splitlines() if line.startswith("abort at cycle")]
+    assert len(steps) == 12 and all(steps), text
+    for step in steps:
+        cycle, offset, before, after = (int(step[1]), float(step[2]), int(step[3]), int(step[4]))
+        advanced = cycle > 112 or (cycle == 112 and offset >= 0)
+        assert after == ((before + 4) % UNITS if advanced else before), step[0]
 
 
 def test_reset_has_no_unknowns(tmp_path):
     assert logic.reset_unknowns(DESIGN, tmp_path) == 0
+
+
+def test_wrapper_passes(tmp_path):
+    assert logic.wrapper_failures(DESIGN, WRAPPER, tmp_path) == 0
 
 
 # ------------------------------------------------------------------------------
@@ -64,40 +85,164 @@ def test_reset_has_no_unknowns(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_catches_synchronous_enable_clear(tmp_path):
-    design = mutant(tmp_path, "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n) begin\n            pwr",
-                    "    always_ff @(posedge clk)\n        if (!clear_n) begin\n            pwr")
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n) begin\n            hold_read",
+                               "    always_ff @(posedge clk)\n        if (!clear_n) begin\n            hold_read"))
     failures, _, _ = run_check(design, "pulse", tmp_path)
     assert failures > 0
 
 
 def test_catches_unmapped_pointer(tmp_path):
-    design = mutant(tmp_path, "pointer < 5'(UNITS) ? pointer : 5'd0", "pointer")
+    design = mutant(tmp_path, ("pointer < 5'(UNITS) ? pointer : 5'd0", "pointer"))
     failures, _, _ = run_check(design, "illegal", tmp_path)
     assert failures > 0
 
 
 def test_catches_early_valid(tmp_path):
-    design = mutant(tmp_path, "valid <= next >= LAST;", "valid <= next >= LAST - 7'd1;")
+    design = mutant(tmp_path, ("valid     <= next >= LAST;", "valid     <= next >= LAST - 7'd1;"))
     failures, _, _ = run_check(design, "table", tmp_path)
     assert failures > 0
 
 
 def test_catches_wrong_step(tmp_path):
-    design = mutant(tmp_path, "STEP  = 6'd4;", "STEP  = 6'd2;")
+    design = mutant(tmp_path, ("STEP  = 6'd4;", "STEP  = 6'd2;"))
     failures, _, _ = run_check(design, "pointer", tmp_path)
     assert failures > 0
 
 
 def test_catches_hold_ignored(tmp_path):
-    design = mutant(tmp_path, "else if (hold_sync || next < 7'd66)", "else if (next < 7'd66)")
+    design = mutant(tmp_path, ("else if (hold_read || next < 7'd66)", "else if (next < 7'd66)"))
     failures, _, _ = run_check(design, "table", tmp_path)
     assert failures > 0
 
 
 def test_catches_pointer_cleared_by_enable(tmp_path):
-    design = mutant(tmp_path, "    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            pointer",
-                    "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            pointer")
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            pointer",
+                               "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            pointer"))
     failures, _, _ = run_check(design, "pointer", tmp_path)
+    assert failures > 0
+
+
+def test_catches_advance_cleared_by_enable(tmp_path):
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            advance",
+                               "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            advance"))
+    failures, _, text = run_check(design, "abort", tmp_path)
+    assert failures == 3, text
+
+
+# hold capture
+
+def test_catches_hold_followed_every_cycle(tmp_path):
+    design = mutant(tmp_path,
+                    ("else if (hold_read || next < 7'd66)", "else if (hold_sync || next < 7'd66)"),
+                    ("off       <= hold_read ||", "off       <= hold_sync ||"))
+    failures, _, _ = run_check(design, "hold", tmp_path)
+    assert failures > 0
+
+
+def test_catches_hold_taken_on_every_edge(tmp_path):
+    design = mutant(tmp_path, ("            if (!pwr)\n                hold_read <= hold_sync;",
+                               "            hold_read <= hold_sync;"))
+    failures, _, _ = run_check(design, "hold", tmp_path)
+    assert failures > 0
+
+
+def test_catches_hold_steering_only(tmp_path):
+    design = mutant(tmp_path, ("off       <= hold_read ||", "off       <= hold_sync ||"))
+    failures, _, _ = run_check(design, "hold", tmp_path)
+    assert failures > 0
+
+
+# supply_ok
+
+def test_catches_supply_ignored(tmp_path):
+    design = mutant(tmp_path, ("assign clear_n = rst_n & enable & supply_ok;",
+                               "assign clear_n = rst_n & enable;"))
+    failures, _, _ = run_check(design, "supply", tmp_path)
+    assert failures > 0
+
+
+def test_catches_supply_clear_on_clock(tmp_path):
+    design = mutant(tmp_path,
+                    ("assign clear_n = rst_n & enable & supply_ok;", "assign clear_n = rst_n & enable;"),
+                    ("        if (!clear_n) begin\n            hold_read",
+                     "        if (!clear_n || !supply_ok) begin\n            hold_read"))
+    failures, _, _ = run_check(design, "supply", tmp_path)
+    assert failures > 0
+
+
+def test_catches_supply_restart_unsynchronised(tmp_path):
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n) begin\n            enable_meta",
+                               "    always_ff @(posedge clk or negedge enable)\n        if (!enable) begin\n            enable_meta"))
+    failures, _, _ = run_check(design, "supply", tmp_path)
+    assert failures > 0
+
+
+def test_catches_pointer_cleared_by_supply(tmp_path):
+    design = mutant(tmp_path, ("        if (!rst_n)\n            pointer <= 5'd0;",
+                               "        if (!rst_n || !supply_ok)\n            pointer <= 5'd0;"))
+    failures, _, _ = run_check(design, "supply", tmp_path)
+    assert failures > 0
+
+
+# wrapper
+
+def wrapper_caught(tmp_path, *edits):
+    wrapper = wrapper_mutant(tmp_path, *edits)
+    return logic.wrapper_failures(DESIGN, wrapper, tmp_path) > 0
+
+
+def test_wrapper_catches_reversed_steering(tmp_path):
+    assert wrapper_caught(tmp_path, (
+        "    assign outputs = {pwr, az, integ, samp, xa, xb, chop, off, s, valid};",
+        "    logic [17:0] reversed;\n"
+        "    always_comb for (int k = 0; k < 18; k++) reversed[k] = s[17 - k];\n"
+        "    assign outputs = {pwr, az, integ, samp, xa, xb, chop, off, reversed, valid};"))
+
+
+def test_wrapper_catches_swapped_lines(tmp_path):
+    assert wrapper_caught(tmp_path, ("{pwr, az, integ,", "{pwr, integ, az,"))
+
+
+def swapped_inputs(tmp_path, first, second):
+    text = WRAPPER.read_text()
+    pattern = r"(\.{}\s*\(inputs\[)(\d)(\]\))"
+    bits = {name: re.search(pattern.format(name), text)[2] for name in (first, second)}
+    for name, other in ((first, second), (second, first)):
+        text, count = re.subn(pattern.format(name), rf"\g<1>{bits[other]}\g<3>", text)
+        assert count == 1, name
+    path = tmp_path / WRAPPER.name
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("first, second", [("clk", "rst_n"), ("enable", "hold"),
+                                           ("hold", "supply_ok"), ("enable", "supply_ok")])
+def test_wrapper_catches_swapped_inputs(first, second, tmp_path):
+    wrapper = swapped_inputs(tmp_path, first, second)
+    assert wrapper.read_text() != WRAPPER.read_text()
+    assert logic.wrapper_failures(DESIGN, wrapper, tmp_path) > 0
+
+
+# ------------------------------------------------------------------------------
+# Planted fault
+# ------------------------------------------------------------------------------
+
+def test_fault_patch_is_marked():
+    head = (FAULTS / "advance_cleared_by_enable.patch").read_text().splitlines()[0]
+    assert "deliberate test bug" in head.lower()
+
+
+def test_fault_patch_fails_logic_bench(tmp_path):
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    shutil.copy(DESIGN, copy / DESIGN.name)
+    patch = subprocess.run(["patch", "-p1", "-d", str(tmp_path),
+                            "-i", str(FAULTS / "advance_cleared_by_enable.patch")],
+                           capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    result = run_bench("--design", str(copy / DESIGN.name))
+    assert result.returncode == 0, result.stderr
+    failures = logic.read_count(result.stdout, "failures")
     assert failures > 0
 
 
@@ -131,6 +276,45 @@ def test_read_count_rejects_empty_output():
 
 
 # ------------------------------------------------------------------------------
+# Testbench output
+# ------------------------------------------------------------------------------
+
+RUN = """FAIL at 1000 ns: cycle 3 p 0 hold 0
+  got  pwr 1
+  want pwr 0
+FAIL at 2000 ns: pointer 4, expected 8
+test = hold
+checks = 690
+failures = 2
+"""
+
+
+def test_read_failures_known_value():
+    assert logic.read_failures(RUN, "hold") == 2
+
+
+def test_read_failures_clean_run():
+    assert logic.read_failures("test = wrapper\nchecks = 5\nfailures = 0\n", "wrapper") == 0
+
+
+@pytest.mark.parametrize("text", [
+    RUN.replace("failures = 2", "failures = 2x"),
+    RUN.replace("failures = 2\n", ""),
+    RUN.replace("checks = 690", "checks = 0"),
+    RUN.replace("checks = 690\n", ""),
+    RUN.replace("test = hold", "test = table"),
+    RUN.replace("test = hold\n", ""),
+    RUN.replace("failures = 2", "failures = 1"),
+    RUN.replace("FAIL at 2000", "fail at 2000"),
+    RUN + "failures = 2\n",
+    "",
+])
+def test_read_failures_rejects_bad_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.read_failures(text, "hold")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -146,6 +330,13 @@ def test_bench_prints_figures():
     assert "failures = 0" in result.stdout.splitlines()
 
 
+def test_bench_counts_wrapper_failures(tmp_path):
+    wrapper = wrapper_mutant(tmp_path, ("{pwr, az, integ,", "{pwr, integ, az,"))
+    result = run_bench("--wrapper", str(wrapper))
+    assert result.returncode == 0, result.stderr
+    assert logic.read_count(result.stdout, "failures") > 0
+
+
 def test_bench_fails_on_broken_design():
     result = run_bench("--design", str(CASES / "sequencer_broken.sv"))
     assert result.returncode != 0
@@ -156,3 +347,9 @@ def test_bench_fails_on_missing_design(tmp_path):
     result = run_bench("--design", str(tmp_path / "absent.sv"))
     assert result.returncode != 0
     assert "reset_unknowns" not in result.stdout
+
+
+def test_bench_fails_on_missing_wrapper(tmp_path):
+    result = run_bench("--wrapper", str(tmp_path / "absent.sv"))
+    assert result.returncode != 0
+    assert "failures" not in result.stdout

@@ -47,11 +47,13 @@ def write_loop(path, loop, start=10.0, stop=1e9, per_decade=20):
             handle.write(f" {f:.8e}  {t.real:.8e} {t.imag:.8e} \n")
 
 
-def write_set(folder, common):
+def write_set(folder, common, follower=None, buffer=None):
     """Six bench files, with the common-mode loops given per configuration."""
     for config in stability.CONFIGS:
         write_loop(folder / f"stability_{config}_dm.txt", two_pole(1e4, 1e3, 2e7))
         write_loop(folder / f"stability_{config}_cm.txt", common[config])
+        write_loop(folder / f"stability_{config}_follower.txt", (follower or {}).get(config, two_pole(1e3, 1e4, 1e8)))
+        write_loop(folder / f"stability_{config}_buffer.txt", (buffer or {}).get(config, two_pole(1e2, 1e3, 2e7)))
 
 
 def run_script(folder):
@@ -121,6 +123,29 @@ def test_script_reports_worst_common_mode(tmp_path, low):
     for config in stability.CONFIGS:
         assert figures[f"pm_{config}_deg"] == pytest.approx(margin_dm, abs=0.5)
         assert figures[f"ugf_{config}_mhz"] == pytest.approx(ugf_dm / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("low", ["transfer", "hold"])
+def test_script_reports_worst_follower_and_buffer(tmp_path, low):
+    common = {config: two_pole(1e3, 1e3, 1e8) for config in stability.CONFIGS}
+    write_set(tmp_path, common, follower={low: two_pole(1e3, 1e4, 2e7)}, buffer={low: two_pole(1e2, 1e3, 1e5)})
+
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    ugf_follower, margin_follower = two_pole_exact(1e3, 1e4, 2e7)
+    ugf_buffer, margin_buffer = two_pole_exact(1e2, 1e3, 1e5)
+    assert figures["pm_follower_deg"] == pytest.approx(margin_follower, abs=0.5)
+    assert figures["ugf_follower_mhz"] == pytest.approx(ugf_follower / 1e6, rel=0.01)
+    assert figures["pm_buffer_deg"] == pytest.approx(margin_buffer, abs=0.5)
+    assert figures["ugf_buffer_mhz"] == pytest.approx(ugf_buffer / 1e6, rel=0.01)
+    assert figures["pm_buffer_deg"] < figures["pm_follower_deg"]
+
+
+def test_missing_buffer_file_fails(tmp_path):
+    write_set(tmp_path, {config: two_pole(1e3, 1e3, 1e8) for config in stability.CONFIGS})
+    (tmp_path / "stability_autozero_buffer.txt").unlink()
+    code, _ = run_script(tmp_path)
+    assert code != 0
 
 
 # ------------------------------------------------------------------------------

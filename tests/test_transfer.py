@@ -2,6 +2,7 @@
 # test_transfer.py    figures of the transfer bench
 # ------------------------------------------------------------------------------
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -20,21 +21,37 @@ def write(folder, lines):
     return path
 
 
-def ptat_line(temp, volts_per_kelvin=5e-3, offset=0.0):
-    vout = volts_per_kelvin * (temp + readout.KELVIN) - readout.V0 + offset
+def linear(temp, c2=readout.C2):
+    """Tlin whose readout Tlin + C2 (Tlin - 27)^2 is temp."""
+    if c2 == 0:
+        return temp
+    return readout.TRIM_C + (math.sqrt(1 + 4 * c2 * (temp - readout.TRIM_C)) - 1) / (2 * c2)
+
+
+def ptat_line(temp, volts_per_kelvin=5e-3, offset=0.0, c2=readout.C2):
+    vout = volts_per_kelvin * (linear(temp, c2) + readout.KELVIN) - readout.V0 + offset
     return f"{temp:g} {vout:.9e} 1.2"
 
 
-def test_ptat_reads_without_error(tmp_path):
+def test_curved_line_reads_without_error(tmp_path):
     reads = transfer.read_reads(write(tmp_path, [ptat_line(t) for t in (-40, 27, 85)]), 1.2)
     values = transfer.figures(reads)
     assert values["error_max_c"] < 1e-6
+
+
+def test_curvature_term_is_applied(tmp_path):
+    # a straight PTAT line read with the design C2 is off by C2 (T - 27)^2
+    reads = transfer.read_reads(write(tmp_path, [ptat_line(t, c2=0.0) for t in (-40, 27, 85)]), 1.2)
+    values = transfer.figures(reads)
+    assert values["error_m40_c"] == pytest.approx(readout.C2 * 67 ** 2, rel=1e-6)
+    assert values["error_85_c"] == pytest.approx(readout.C2 * 58 ** 2, rel=1e-6)
     assert values["slope_mv_per_k"] == pytest.approx(5.0, rel=1e-6)
+    assert transfer.figures(reads, c2=0.0)["error_max_c"] < 1e-6
 
 
 def test_offset_gives_known_error_in_any_order(tmp_path):
-    lines = [ptat_line(t, offset=0.010) for t in (85, -40, 27)]
-    values = transfer.figures(transfer.read_reads(write(tmp_path, lines), 1.2))
+    lines = [ptat_line(t, offset=0.010, c2=0.0) for t in (85, -40, 27)]
+    values = transfer.figures(transfer.read_reads(write(tmp_path, lines), 1.2), c2=0.0)
     u27 = 5e-3 * 300.15
     expected_cold = 300.15 * (5e-3 * 233.15 + 0.010) / (u27 + 0.010) - 233.15
     assert values["error_m40_c"] == pytest.approx(expected_cold, abs=1e-6)
@@ -79,7 +96,7 @@ def test_script_fails_without_corner(tmp_path):
 
 
 def test_script_prints_figures(tmp_path):
-    write(tmp_path, [ptat_line(t) for t in (-40, 27, 85)])
+    write(tmp_path, [ptat_line(t, c2=0.0) for t in (-40, 27, 85)])
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path,
                           env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_LOGIC": "1.2"}, capture_output=True, text=True)
     assert done.returncode == 0

@@ -66,3 +66,13 @@ def test_missing_file_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as exit_info:
         wakeup.main(str(tmp_path / "absent.txt"))
     assert exit_info.value.code != 0
+
+
+@pytest.mark.parametrize("dips", [(-0.05, -0.08), (-0.08, -0.05)])
+def test_lowest_npn_node_in_both_orders(dips):
+    rows = synthetic()
+    rows[100][5] = dips[0]
+    rows[5000][6] = dips[1]
+    values = wakeup.figures(rows, TEMP, VDD, LOGIC)
+    assert values["v_npn_min_v"] == pytest.approx(-0.08)
+    assert values["v_junction_max_v"] == pytest.approx(0.9)

@@ -11,6 +11,7 @@ module sequencer (
     input  logic        rst_n,
     input  logic        enable,
     input  logic        hold,
+    input  logic        supply_ok,
     output logic        pwr,
     output logic        az,
     output logic        integ,

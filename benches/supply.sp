@@ -1,0 +1,27 @@
+channel with the logic supply absent, ramping and dipping
+* ------------------------------------------------------------------------------
+* supply.sp    logic supply absent, ramped and dipped under vdd
+* ------------------------------------------------------------------------------
+
+.include channel.inc
+
+* vdd_logic absent for 8 us, ramped over 10 us, then dipped to 0.3 V for 1 us
+* in transfer 1 of the first read and again after its valid
+Vlogic vdd_logic 0 PWL(0 0 8u 0 18u {vdd_logic}
++ 38u {vdd_logic} 38.02u 0.3 39u 0.3 39.02u {vdd_logic}
++ 72u {vdd_logic} 72.02u 0.3 73u 0.3 73.02u {vdd_logic})
+
+* enable from 21 us
+Venable_src enable_src 0 PWL(0 0 21u 0 21.002u {vdd_logic})
+Vhold_src   hold_src   0 0
+
+.control
+save outp outn valid vdd_logic i(Vvdd) i(Vref_src)
+tran 50n 106u
+let vout = v(outp) - v(outn)
+let ivdd = -i(Vvdd)
+let iref = -i(Vref_src)
+wrdata supply_waves.txt vout ivdd iref v(vdd_logic) v(valid)
+.endc
+
+.end
