@@ -116,6 +116,12 @@ IPRN   0     outn    dc 0 ac 0
 
 XNET   vdd vss pwr pwr_b q1 q2 sump sumn outp outn vcm vref samp samp_b xa xa_b xb xb_b az az_b int int_b off off_b sc_network
 XNPN   q1 q2 vss npn_pair
+
+* 100 MOhm from vdd keeps a current in each npn side before the array starts,
+* about 1.5 % of the 2 uA low state. Without it the npn13G2's self-heating node
+* stalls in the cold, and the transient operating point fails at slow_cold.
+RQ1    vdd   q1    100meg noisy=0
+RQ2    vdd   q2    100meg noisy=0
 XLOADP outp vss cap_cmim w=36.5u l=36.5u
 XLOADN outn vss cap_cmim w=36.5u l=36.5u
 
@@ -126,17 +132,17 @@ XLOADN outn vss cap_cmim w=36.5u l=36.5u
 RDCP   outp  sumn  1g noisy=0
 RDCN   outn  sump  1g noisy=0
 
-* Without a start at mid-supply the auto-zero operating point falls back to
-* source stepping and leaves a wrong small-signal state in the CM loop.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
-.nodeset v(drivep)={vdd/2} v(driven)={vdd/2}
-
-* The npn nodes are left to the solver, which finds them from the bias; a guess
-* there sends the HBT's self-heating node to NaN in gmin stepping.
+* Starting points at mid-supply for the outputs and summing nodes, near the tt
+* values for the bias, and at the Vbe of the run's temperature for the npn
+* nodes, which the control block writes into vbe_low and vbe_high.
+.param vbe_low=0.65 vbe_high=0.72
+.nodeset v(q1)={reversed ? vbe_high : vbe_low} v(q2)={reversed ? vbe_low : vbe_high}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(drivep)={vdd/2} v(driven)={vdd/2}
+.nodeset v(sump)={vdd/2} v(sumn)={vdd/2}
 .nodeset v(vcm)={vdd/2} v(vcm_sense)={vdd/2} v(iamp)={vdd-0.92} v(iarray)={vdd-1.75}
+.nodeset v(gate)={vdd-1.23} v(gate_sense)={vdd-1.23}
 .nodeset v(xbias.vp)={vdd-1.28} v(xbias.vn)=0.89 v(xbias.nr)=0.13 v(xbias.kick)=0
 .nodeset v(xbias.tap)={vdd/2} v(xbias.fd)={vdd-1.19} v(xbias.ftail)=0.69
-.nodeset v(gate)={vdd-1.23} v(gate_sense)={vdd-1.23}
 
 * The default 100 DC iterations fall short from this start, and the stepping
 * that follows ends in a transient operating point.

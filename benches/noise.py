@@ -15,9 +15,9 @@ SIDES = 2
 
 def figures(text, temp):
     try:
-        dvbe, sample_rms, hold_rms, autozero_rms, transfer_rms = (float(word) for word in text.split())
+        dvbe, autozero_rms, transfer_rms, sample_rms, hold_rms = (float(word) for word in text.split())
     except ValueError:
-        raise readout.BadInput("expected five numbers: dVbe, then the sampling, hold, auto-zero and transfer noise") from None
+        raise readout.BadInput("expected five numbers: dVbe, then the auto-zero, transfer, sampling and hold noise") from None
     totals = (sample_rms, hold_rms, transfer_rms, autozero_rms)
     if min(totals) <= 0 or not all(map(math.isfinite, totals)):
         raise readout.BadInput("a noise total is not a positive number")

@@ -12,29 +12,51 @@ channel noise estimate from .noise in the sampling, auto-zero and transfer state
 
 .include loop.inc
 
+* The reference source is the input that .noise asks for; it needs an AC
+* magnitude, which nothing else reads.
 .control
 shell rm -f noise_states.txt
 
-* hold and sampling state
-alterparam config=3
-reset
-op
-let dvbe = v(q2) - v(q1)
-echo $&dvbe > noise_states.txt
-noise v(xnet.cinp, q1) VREF dec 20 10k 10G
-echo $&onoise_total >> noise_states.txt
-noise v(outp, outn) VREF dec 20 10k 10G
-echo $&onoise_total >> noise_states.txt
+* below 0 C, operating points by a transient from zero alone after every
+* reset, as in the stability bench
+* npn starting points, 2 mV/K below 0.65 V at 27 C
+let vbe_low = 0.65 - 0.002*($temp - 27)
+let vbe_high = vbe_low + 0.075*($temp + 273.15)/300.15
+alterparam vbe_low = $&vbe_low
+alterparam vbe_high = $&vbe_high
 
 * auto-zero state, stored on CF as it opens
 alterparam config=1
 reset
+if $temp lt 0
+  optran 0 0 0 10n 40u 0
+end
+alter vref acmag=1
+op
+let dvbe = v(q2) - v(q1)
+echo $&dvbe > noise_states.txt
 noise v(sump, xnet.cfp) VREF dec 20 10k 10G
 echo $&onoise_total >> noise_states.txt
 
 * transfer A state
 alterparam config=2
 reset
+if $temp lt 0
+  optran 0 0 0 10n 40u 0
+end
+alter vref acmag=1
+noise v(outp, outn) VREF dec 20 10k 10G
+echo $&onoise_total >> noise_states.txt
+
+* hold and sampling state
+alterparam config=3
+reset
+if $temp lt 0
+  optran 0 0 0 10n 40u 0
+end
+alter vref acmag=1
+noise v(xnet.cinp, q1) VREF dec 20 10k 10G
+echo $&onoise_total >> noise_states.txt
 noise v(outp, outn) VREF dec 20 10k 10G
 echo $&onoise_total >> noise_states.txt
 .endc

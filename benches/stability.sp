@@ -12,11 +12,24 @@ Amplifier loop gain by Tian's probe in auto-zero, transfer and hold
 .control
 set wr_singlescale
 
+* npn starting points, 2 mV/K below 0.65 V at 27 C
+let vbe_low = 0.65 - 0.002*($temp - 27)
+let vbe_high = vbe_low + 0.075*($temp + 273.15)/300.15
+alterparam vbe_low = $&vbe_low
+alterparam vbe_high = $&vbe_high
+
 set names = ( autozero transfer hold )
 foreach config 1 2 3
 
   alterparam config=$config
   reset
+
+  * Below 0 C the operating point comes from a transient from zero alone,
+  * since Newton's iterations there leave the npn13G2's self-heating node at
+  * NaN; reset clears the setting, so it follows every reset.
+  if $temp lt 0
+    optran 0 0 0 10n 40u 0
+  end
 
   * differential, voltage injection
   alter vprp acmag=0.5

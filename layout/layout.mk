@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 KLAYOUT       ?= klayout
+SIGNOFF       ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS       += build/gds/npn_pair.gds
 LAYOUTS       += build/gds/array.gds
@@ -13,10 +14,17 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/extracted/npn_pair_active.spice
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -zz -r $<
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $*
+
+# The channel simulates the extracted pair without its 16 shorted dummies: a
+# dummy with every terminal on vss leaves the npn13G2 model's inner nodes
+# singular, and the loop benches' operating points fail on it.
+build/extracted/npn_pair_active.spice: build/gds/npn_pair.gds layout/active_devices.py
+	$(SIGNOFF) extract signoff/npn_pair.toml npn_pair
+	python3 layout/active_devices.py build/extracted/npn_pair.spice $@

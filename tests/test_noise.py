@@ -16,7 +16,7 @@ def kelvin_per_volt(dvbe, temp=27.0):
 
 
 def test_known_sum():
-    values = noise.figures("0.075\n10e-6\n30e-6\n20e-6\n40e-6\n", 27.0)
+    values = noise.figures("0.075\n20e-6\n40e-6\n10e-6\n30e-6\n", 27.0)
     variance = 2 * 2 * (5 * 10e-6) ** 2 + 2 * (20e-6) ** 2 + 2 * (40e-6) ** 2 + (30e-6) ** 2
     assert values["rms_out_uv"] == pytest.approx(1e6 * math.sqrt(variance))
     assert values["rms_c"] == pytest.approx(math.sqrt(variance) * kelvin_per_volt(0.075))
@@ -25,17 +25,17 @@ def test_known_sum():
 
 def test_sampling_noise_dominates_by_gain():
     small = noise.figures("0.075\n1e-6\n1e-6\n1e-6\n1e-6\n", 27.0)["rms_out_uv"]
-    large = noise.figures("0.075\n2e-6\n1e-6\n1e-6\n1e-6\n", 27.0)["rms_out_uv"]
+    large = noise.figures("0.075\n1e-6\n1e-6\n2e-6\n1e-6\n", 27.0)["rms_out_uv"]
     assert large / small == pytest.approx(math.sqrt((4 * 25 * 4 + 5) / (4 * 25 + 5)), rel=1e-6)
 
 
 def test_noise_terms_are_not_swapped():
-    autozero = noise.figures("0.075\n1e-6\n1e-6\n50e-6\n1e-6\n", 27.0)
-    hold = noise.figures("0.075\n1e-6\n50e-6\n1e-6\n1e-6\n", 27.0)
+    autozero = noise.figures("0.075\n50e-6\n1e-6\n1e-6\n1e-6\n", 27.0)
+    hold = noise.figures("0.075\n1e-6\n1e-6\n1e-6\n50e-6\n", 27.0)
     assert autozero["rms_out_uv"] > hold["rms_out_uv"]
     assert autozero["autozero_rms_uv"] == pytest.approx(50.0)
     assert hold["hold_rms_uv"] == pytest.approx(50.0)
-    transfer = noise.figures("0.075\n1e-6\n1e-6\n1e-6\n50e-6\n", 27.0)
+    transfer = noise.figures("0.075\n1e-6\n50e-6\n1e-6\n1e-6\n", 27.0)
     assert transfer["transfer_rms_uv"] == pytest.approx(50.0)
     assert autozero["rms_out_uv"] == pytest.approx(transfer["rms_out_uv"])
     assert transfer["autozero_rms_uv"] == pytest.approx(1.0)

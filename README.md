@@ -1,29 +1,30 @@
 # hacdietempsense
 
-hacdietempsense is a duty-cycled die-temperature sensor channel for a low-power radio transceiver on IHP SG13G2. Between bursts, firmware enables it, the channel runs one read of about 30 us, and the radio's ADC samples a differential output voltage from which the die temperature follows after one PTAT gain trim at 27 C. Two diode-connected npn13G2 groups are switched in opposite phase between 2 and 34 uA (17:1) by an 18-unit PMOS current array whose low unit rotates every sample and every read. A chopped, fully differential switched-capacitor integrator (CIN = 5 CF) sums four dVbe steps, and offset-subtraction capacitors centre the output. A SystemVerilog sequencer at 4 MHz drives power-up, auto-zero, chopping and rotation through level shifters from a 1.2 V logic supply.
+hacdietempsense is a duty-cycled die-temperature sensor channel for a low-power radio transceiver on IHP SG13G2. Between bursts, firmware enables it, the channel runs one read of about 30 us, and the radio's ADC samples a differential output voltage from which the die temperature follows after one PTAT gain trim at 27 C. Two diode-connected npn13G2 groups are switched in opposite phase between 2 and 34 uA (17:1) by an 18-unit PMOS current array whose low unit rotates every sample and every read. A chopped, fully differential switched-capacitor integrator (CIN = 5 CF, built from equal 0.4 pF units) sums four dVbe steps, and offset-subtraction capacitors centre the output. A SystemVerilog sequencer at 4 MHz drives power-up, auto-zero, chopping and rotation through level shifters from a 1.2 V logic supply, and a detector in the 3.3 V domain holds the channel in power-down while that supply is absent or low.
 
 The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). `make test` runs it on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, its last line is SIGNOFF OPEN at best.
 
 ## 1. Block diagram
 
-The channel is built from six leaf blocks, one SPICE file each under `circuits/`, with the channel top `tempsense_core` and the co-simulation wrapper around them.
+The channel is built from seven leaf blocks, one SPICE file each under `circuits/`, with the channel top `tempsense_core` and the co-simulation wrapper around them. The current array and the npn pair are drawn (`layout/`), and every channel figure is simulated with their extracted netlists.
 
 ```
  vdd_logic                vdd (3.0 to 3.6 V)
     |                        |
  +--+--------------+   +-----+----------------+      +------------------------+
- | sequencer       |   | bias                 |      | array                  |
+ | sequencer       |   | bias                 |      | array (drawn)          |
  | (d_cosim)       |   | beta multiplier,     |----->| 18 cascoded 2 uA units |
- | 26 lines        |   | start-up, vcm        |iarray| gate-line buffer,      |
- +--+--------------+   +--+-----------+-------+      | steering pairs         |
-    | sg13g2_buf_2        | iamp      | vcm          +----+-------------+-----+
- +--+--------------+      |           |                q1 |             | q2
+ | 27 lines        |   | start-up, vcm        |iarray| gate-line buffer,      |
+ +--+-----------^--+   +--+-----------+-------+      | steering pairs         |
+    | buf_2     | supply_ok           |              +----+-------------+-----+
+ +--+-----------+--+      | iamp      | vcm            q1 |             | q2
  | level_shifter   |      |           |              +----+-------------+-----+
- | x 26            |      |           |              | npn_pair, 2 x 4 npn13G2|
- +--+--------------+      |           |              +----+-------------+-----+
-    | switch lines        v           v                   |             |
+ | x 26, and the   |      |           |              | npn_pair (drawn),      |
+ | supply_detector |      |           |              | 2 x 4 npn13G2          |
+ +--+--------------+      v           v              +----+-------------+-----+
+    | switch lines                                        |             |
     +-----------> +-------------------------------------------------------+
-                  | sc_network: CIN 20 pF, COFF 1.2 pF, CF 4 pF each side |
+                  | sc_network: 0.4 pF units, CIN 50, CF 10, COFF 3 a side|
                   +--------------+------------------------+---------------+
                                  | sump, sumn             ^ CF
                   +--------------v------------------------+---------------+
@@ -34,39 +35,7 @@ The channel is built from six leaf blocks, one SPICE file each under `circuits/`
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure and the bench that made it. Every figure comes from the schematic, since no block is drawn yet. The figures are those of the `signoff run` that `make test` made on a clean clone of this tree, which also leaves its table in `build/signoff/tempsense/spec/table.md`. The same figures came out of the single-bench runs (`signoff sim signoff/tempsense.toml BENCH --corner CORNER`) made while the channel was built.
-
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.80 C | 0.75 C | 0.83 C | transfer |
-| Error after 27 C trim, stretch | within 0.5 C | 0.80 C | 0.75 C | 0.83 C | transfer, unmet |
-| Slope before trim | 4.785 to 4.981 mV/K | 5.245 | 5.243 | 5.245 | transfer, unmet (DR-1) |
-| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -9.6 uV | | | offset, 30 mismatch samples |
-| Wake-up to output settled within 0.25 C | 40 us | 30.05 us | 30.05 us | | wakeup |
-| Active current from vdd | 350 uA | 218.5 uA | (166.0 uA) | | wakeup |
-| Power-down current from vdd | 1 uA | | | 0.016 uA at 3.0 V, 0.023 uA at 3.6 V | powerdown |
-| Power-down current from vdd_logic, reported | | | | 0.30 uA | powerdown |
-| Largest npn junction voltage | 1.5 V | 0.76 V | 0.83 V | | wakeup |
-| Phase margin, auto-zero | 55 deg | 66.3 | 67.9 | 64.4 | stability |
-| Phase margin, transfer | 55 deg | 98.6 | 99.2 | 98.0 | stability |
-| Phase margin, common-mode loop | 50 deg | 77.4 | 78.0 | 76.6 | stability |
-| Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.29 us | startup |
-| Noise per conversion, estimate from .noise | 0.05 C rms | 0.093 C | | | noise, unmet (stretch) |
-| Sequencer testbench failures | 0 | 0 | | | logic (Icarus) |
-| Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
-| Model agreement, model sweep | 0.2 C, 1.0 C | | | | not built |
-| Sequencer flow slack, DRC, antennas | 0 | | | | not built |
-
-The rows below come from the design review record and are held by `signoff/tempsense.toml` as the project's own.
-
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| Unit current within 0.1 % after enable (R2-1) | 11 us | 5.92 us | 6.83 us | 5.18 us | startup |
-| Phase margin in hold with the ADC load (R2-2) | 55 deg | 79.9 | 81.6 | 78.2 | stability |
-| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.015 nA | 0.055 nA | | wakeup |
-| Output at valid against its settled value (DR-8) | 0.25 C | 0.000 C | 0.000 C | | wakeup |
-
-The slow_cold column of the wake-up bench is the run that DR-3 asks for, with the slowest bias start. The active-current row applies at typical only, so its slow_cold figure, printed by the same run, is given in parentheses.
+RESULTS_TABLE
 
 ## 3. Ports
 
@@ -75,16 +44,14 @@ The channel has the following ports. Inputs from the bench reach the channel thr
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
-| vdd_logic | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| vdd_logic | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs; below 0.5 to 0.7 V the channel is held in power-down and the read restarts once it returns |
 | clk | input | vdd_logic | 4 MHz sequencer clock |
 | rst_n | input | vdd_logic | sequencer reset, low active, clears the unit pointer |
 | enable | input | vdd_logic | high starts a read; low powers the analog part down at once |
-| hold | input | vdd_logic | test mode: steering and offset references frozen, every other phase runs |
+| hold | input | vdd_logic | test mode, taken once at the start of a read: steering and offset references frozen, every other phase runs |
 | vref | input | 1.200 V | offset-subtraction reference |
 | outp, outn | output | vcm plus or minus 0.4 V | differential output, valid while valid is high; ADC sampling load at most 2 pF a side, acquisition time at least 0.5 us |
 | valid | output | vdd_logic | output valid until enable falls |
-
-The acquisition time follows from the hold-state loop, which crosses over at 5.3 MHz with 78 degrees of margin at worst (stability bench), so a sampling kick settles to 1e-4 within about 0.3 us. No transient with a switched ADC load has been run.
 
 ## 4. Operation
 
@@ -100,69 +67,83 @@ A read starts on the third clock edge after enable rises (two synchroniser stage
 | transfer 2 | 16 | 28 us | CIN crossed to the summing nodes, then q1 low on unit p+2 and q2 high, COFF references switched back |
 | hold | until enable falls | | CIN on vcm, chopper back to A, valid from 29.5 us, pointer p advanced by 4 modulo 18 |
 
+hold is sampled once, when the count starts, so a change in the middle of a read acts on the next one. enable low clears the read at once, without a clock, and so does supply_ok low from the detector (a vdd_logic dip or a missing logic supply). The pointer survives both.
+
+At power-down the CIN plates are pulled to vss through current-limited switches within 0.25 us, while 8/0.45 um ties hold the npn nodes, so no npn node falls below -50 mV, also through a 150 ns enable pulse. While vdd_logic is absent or below the detector's trip (0.5 to 0.7 V), every level shifter is held in its power-down state and the sequencer is cleared. The detector draws 0.14 to 0.16 uA from vdd while vdd_logic is up.
+
+## 5. Readout
+
 The output is Vout = outp - outn = 20 dVbe - Voff, with Voff = 4 (COFF/CF) Vref = 1.44 V. The temperature is read as
 
-    T = G (Vout + V0) - 273.15 C,   G = 300.15 / (Vout(27 C) + V0)
+    Tlin = G (Vout + V0) - 273.15 C,   G = 300.15 / (Vout(27 C) + V0)
+    T    = Tlin + C2 (Tlin - 27 C)^2
 
-where G is trimmed once per part from a read at 27 C. V0 = Voff + 68.9 mV, a constant of the design taken from the npn bench (section 5), which balances the npn's curvature over -40 to 85 C. The readout is coded in `benches/readout.py`.
+where G is trimmed once per part at 27 C (on the mean of one pointer cycle of nine reads, in production). V0 and C2 are constants of the design, the same for every part and corner, fitted together on the npn bench at tt (`make v0`). The second-order term is zero at 27 C, so the trim sets G alone. The readout is coded in `benches/readout.py`.
 
-## 5. npn pair
-
-Each side of the pair is four separate npn13G2 devices (Nx = 1) in parallel. The npn bench (`make v0`, `signoff sim signoff/tempsense.toml npn --corner tt`, schematic) drives each side with both currents and sweeps -40 to 85 C in 1 C steps.
-
-| Figure | Value at tt |
+| Constant | Value |
 |---|---|
-| dVbe at 27 C, 17:1 | 75.22 mV |
-| Vbe at 2 uA (0.5 uA a device), 27 C | 0.6470 V |
-| Vbe at 34 uA, 27 C | 0.7222 V |
-| Slope of 20 dVbe, -40 to 85 C | 5.242 mV/K |
-| Worst error after trim with V0 = Voff (pure PTAT) | 3.32 C |
-| Readout shift V0 - Voff that balances the error | 68.9 mV |
-| Worst error after trim with that V0, npn alone | 0.64 C |
+| Voff | 1.440 V |
+| V0 | Voff + 71.0 mV |
+| C2 | -1.644e-4 /K |
 
-## 6. Use
+## 6. npn pair
 
-Two commands do all the set-up on a fresh machine with the tools of the build image (ngspice 45, Icarus Verilog, Verilator, Python 3 and `signoff`).
+Each side of the pair is four separate npn13G2 devices (Nx = 1) in parallel. The npn bench (`make v0`, `signoff sim signoff/tempsense.toml npn --corner CORNER`) drives each side with both currents and sweeps -40 to 85 C in 1 C steps. The figures below are from the extracted pair.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dVbe at 27 C, 17:1 | 75.22 mV | 75.29 mV | 75.16 mV |
+| Vbe at 2 uA (0.5 uA a device), 27 C | 0.6470 V | 0.6549 V | 0.6409 V |
+| Vbe at 34 uA, 27 C | 0.7222 V | 0.7302 V | 0.7160 V |
+| Slope of 20 dVbe, -40 to 85 C | 5.242 mV/K | 5.241 mV/K | 5.244 mV/K |
+| Worst error after trim, pure PTAT readout (V0 = Voff, C2 = 0) | 3.32 C | 3.26 C | 3.39 C |
+| Worst error after trim, best V0 alone | 0.64 C | 0.64 C | 0.63 C |
+| V0 - Voff and C2 fitted at this corner | 71.0 mV, -1.644e-4 /K | 69.3 mV, -1.651e-4 /K | 72.7 mV, -1.637e-4 /K |
+| Worst error after trim with the design's V0 and C2 | 0.004 C | 0.081 C | -0.075 C |
+
+The curvature comes from the model's nf(T), which the hbt corners do not move, so the tt constants hold at the other corners. The slope row stays unmet (section 12).
+
+## 7. Layout
+
+The current array and the npn pair are drawn by one KLayout script each (`layout/array.py`, `layout/npn_pair.py`, `make layout`) from the kit's pmosHV, nmosHV and rppd PCells and the npn13G2 cell of sg13g2_pr.gds, into `build/gds/`. Each has a configuration of kind analog with one row on the block alone, and each passes DRC, LVS and its row at the three corners (`signoff run signoff/array.toml`, `signoff run signoff/npn_pair.toml`).
+
+LAYOUT_TABLE
+
+The array places its 18 units and the reference in a 4 by 5 grid inside a ring of dummy units. Units 2j and 2j+1 sit point-symmetric about the centre, so the four units of every read (the pointer is always even) share the grid's centroid. The gate line is fed at the centre of every row, and the steering switches sit below the ring. The npn pair interleaves its eight devices as 1212 over 2121 inside a ring of 16 dummies with all terminals on vss.
+
+![current array](doc/array_layout.png)
+
+![npn pair](doc/npn_pair_layout.png)
+
+## 8. Mismatch
+
+MISMATCH_TEXT
+
+## 9. Crossings
+
+CROSSINGS_TEXT
+
+## 10. Use
+
+Two commands do all the set-up on a fresh machine with the tools of the build image (ngspice 45, Icarus Verilog, Verilator, KLayout, Python 3 and `signoff`).
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer library and runs one read at -40, 27 and 85 C on the typical corner, printing the temperatures read |
+| `make` | builds the sequencer library and the layouts, and runs one read at -40, 27 and 85 C on the typical corner, printing the temperatures read |
 | `make test` | the project's own tests (pytest), then `signoff run` on each configuration in `signoff/`, then the pending list |
-| `make v0` | the npn bench at typical, which gives the readout shift |
+| `make v0` | the npn bench at typical, which gives the readout constants |
+| `make layout` | the GDS of the array and the npn pair |
+| `make mismatch` | the array alone under 30 mismatch samples, then the channel under four of them (section 8) |
+| `make crossings` | the block benches at seven crossing corners (section 9) |
 
 `.ci/run` installs what is missing, then calls `make test`.
 
-The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the transfer bench, which runs three temperatures in one deck, could not use it (design note "Co-simulated sequencer across several transients", section 2). The sequencer's own testbenches and its reset test run in Icarus.
+The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the decks that run several transients could not use it (design note "Co-simulated sequencer across several transients"). The sequencer's own testbenches, the testbench of the Verilator wrapper and the reset test run in Icarus, and the cosim bench checks the steering lines through the d_cosim instance itself.
 
-## 7. Runs outside CI
+## 11. Run time
 
-The following runs were made once while the blocks were designed, in plain ngspice decks outside the project's benches unless named, and their decks were not kept. They are schematic figures.
+RUNTIME_TEXT
 
-| Run | Result |
-|---|---|
-| Amplifier DC gain, outputs at vcm plus or minus 0.4 V | 90.4 dB at tt, 91.1 dB at slow_cold, 89.0 dB at fast_hot |
-| Amplifier current with iamp and CMFB | 92.2 uA at tt |
-| Integrator settling of a 0.4 V step in transfer | error 3.8e-5 to 4.6e-5 at 2 us, below 3e-7 at 3 us, every corner |
-| Amplifier offset, 8 mismatch seeds at tt, auto-zero | 1.34 mV sigma in each chopper state, the two states within 6 uV of opposite; rough, since 4 of the 16 operating points came from the transient fallback |
-| Unit current change for an 80 mV output step | 7e-9 at tt, 2e-9 at slow_cold, 5e-7 at fast_hot |
-| vcm source resistance | 6.4 kOhm at tt, 7.1 kOhm at slow_cold, 5.8 kOhm at fast_hot |
-| Level shifter (level_shifter bench), 5 pF load | delay 4.9 ns at tt, 5.9 ns at slow_cold, 4.2 ns at fast_hot; 0.97 nA leakage at fast_hot |
-| Level shifter crossings: sf -40 C 3.6 V/1.08 V, ff 85 C 3.0 V/1.08 V, ss 85 C 3.0 V/1.08 V | delay 4.0, 5.5 and 7.3 ns |
+## 12. Open items
 
-## 8. Run time
-
-The following times were measured on the 8-core build machine.
-
-| Run | Time |
-|---|---|
-| One read at tt and 27 C, 33 us of transient, alone on one thread (ngspice analysis statistics of a scratch copy of the transfer deck) | 100 s CPU |
-| transfer bench at tt, three reads, alone on one thread | 515 s CPU |
-| One read of the offset bench inside CI, eight runs sharing the cores | 126 s wall |
-| wakeup bench at slow_cold inside CI, two reads and 78 us of transient | 11.0 min wall |
-| Whole `.ci/run` on a clean clone (pytest, then `signoff run`) | 20.3 min wall, 107.4 min CPU |
-
-On a machine with two cores, the 107.4 min of CPU need at least 54 min of wall time.
-
-## 9. Open items
-
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1, and its first recorded attempt is the design note "Slope before trim, attempt 1". The real-number model, the sequencer's OpenROAD flow, the drawn array and npn pair, the planted faults and the mismatch run of the transfer bench are not built yet.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet. The noise figure is an upper bound, because the two sides' sampled noise is counted as independent.

@@ -1,13 +1,13 @@
-# npn nodesets and the self-heating node
+# Operating point of the loop benches
 
 ## 1. What failed
 
-Once the stability bench took iamp and vcm from the bias block and drove the npn pair from the array, its operating point failed at tt. The log printed "The temperature limiting function received NaN" in the first iteration, then dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. The noise bench, rewired the same way, failed in the same place.
+Once the stability and noise benches took iamp and vcm from the bias block, drove the npn pair from the array and simulated the drawn pair, their operating points failed at one corner or another. The log printed "The temperature limiting function received NaN" in the first iteration, then dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all failed, with every node at NaN. One log added "singular matrix: check node q.xnpn.x20.qnpn13g2#collCI", an inner node of one of the 16 dummy devices of the drawn pair. Nodesets on the npn nodes (fixed, taken from the temperature, or taken from a power-up transient), 100 MOhm pull-ups on the npn nodes and a 1 TOhm shunt on every node each moved the failure to other corners.
 
 ## 2. Cause
 
-Both benches set nodesets of 0.7 V (stability) or 0.74 and 0.8 V (noise) on the npn nodes. With the array as the source, the nodeset holds the node near a Vbe while the array's gate line and the bias core start from their own nodesets, and the first Newton step drives the npn13G2's self-heating node to NaN, from which no stepping recovers. A copy of the bench with the npn nodesets moved to 0.66 and 0.72 V, or removed, converged at once.
+Two things. A dummy npn13G2 with every terminal on vss carries no current, and its inner nodes are left without conductance, so the matrix is singular at some corners (the kit notes say that the model's self-heating node stalls at zero current). And the first Newton iteration, from any start, evaluates the npn13G2 where its self-heating node goes to NaN, after which no stepping recovers. A single dummy beside a biased device printed the NaN message at tt in a scratch deck but converged; the failures needed the whole loop network.
 
 ## 3. Fix
 
-The npn nodes carry no nodeset. The benches instead set the bias core, the string tap, the follower, iamp, iarray and the array's gate line near their tt values, which the solver then corrects at every corner. Nodesets inside the drawn array are left out, because the extracted netlist need not keep those net names.
+The channel simulates the drawn pair through its own extracted netlist, which is Magic's extraction less the 16 dummies with every terminal on one net (layout/active_devices.py, `extracted` key of the npn_pair cell in signoff/tempsense.toml). The dummies stay drawn, and LVS drops them in any case. In the loop netlist shared by both benches (benches/loop.inc), 100 MOhm from vdd to each npn node keeps a current in the pair before the array starts (1.5 % of the 2 uA low state), and the npn nodes start at the Vbe of the run's temperature (0.65 V less 2 mV/K from 27 C). Below 0 C the operating point comes from a 40 us transient from zero alone (`optran 0 0 0 10n 40u 0` after each reset), because Newton's iterations from any start met the NaN there; above 0 C the transient operating point met it instead, so the ordinary one is kept. With these, both benches converged at tt, slow_cold, fast_hot and slow_hot.
