@@ -26,7 +26,7 @@ def figures(rows, temp, vdd, vdd_logic):
         raise readout.BadInput("valid fell during the acquisitions")
 
     held = waveform.average(times, vout, rises[0] - SETTLED, rises[0] - GUARD)
-    kelvin_per_volt = readout.kelvin_per_volt(held, readout.V0, (temp + readout.KELVIN) / (held + readout.V0), readout.C2)
+    kelvin_per_volt = readout.sensitivity(held, temp)
     errors = [waveform.value_at(times, vadc, fall - GUARD) - held for fall in falls]
     recovered = waveform.average(times, vout, times[-1] - SETTLED, times[-1]) - held
     return {

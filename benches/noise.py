@@ -31,7 +31,7 @@ def figures(text, temp):
     variance = (TRANSFERS * SIDES * (CIN_OVER_CF * sample_rms) ** 2 + SIDES * autozero_rms ** 2
                 + TRANSFERS * transfer_rms ** 2 + hold_rms ** 2)
     vout = 2 * 10 * dvbe - readout.VOFF
-    kelvin_per_volt = readout.kelvin_per_volt(vout, readout.V0, (temp + readout.KELVIN) / (vout + readout.V0), readout.C2)
+    kelvin_per_volt = readout.sensitivity(vout, temp)
     return {"rms_c": math.sqrt(variance) * kelvin_per_volt, "rms_out_uv": 1e6 * math.sqrt(variance),
             "sample_rms_uv": 1e6 * sample_rms, "transfer_rms_uv": 1e6 * transfer_rms, "hold_rms_uv": 1e6 * hold_rms,
             "autozero_rms_uv": 1e6 * autozero_rms}

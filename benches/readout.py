@@ -123,6 +123,18 @@ def kelvin_per_volt(vout, v0, g, c2=0.0):
     return g * (1 + 2 * c2 * (linear - TRIM_C))
 
 
+def linear_temperature(temp, c2=C2):
+    """Tlin whose readout Tlin + C2 (Tlin - 27 C)^2 is temp."""
+    if c2 == 0:
+        return temp
+    return TRIM_C + (math.sqrt(1 + 4 * c2 * (temp - TRIM_C)) - 1) / (2 * c2)
+
+
+def sensitivity(vout, temp):
+    """dT/dVout of the design's readout at an output read at temp, gain taken from that read."""
+    return kelvin_per_volt(vout, V0, (temp + KELVIN) / (vout + V0), C2)
+
+
 def errors(temps, vouts, v0, c2=0.0, t_trim=TRIM_C):
     """Error of each read after the gain trim at t_trim, in C."""
     if len(temps) != len(vouts) or not temps:

@@ -52,7 +52,7 @@ def figures(rows, temp, vdd_logic):
         stop = falls[0] if falls else times[-1]
         reads.append(waveform.average(times, vout, stop - SETTLE_WINDOW, stop))
 
-    kelvin_per_volt = readout.kelvin_per_volt(reads[0], readout.V0, (temp + readout.KELVIN) / (reads[0] + readout.V0), readout.C2)
+    kelvin_per_volt = readout.sensitivity(reads[0], temp)
     values["read_spread_c"] = (max(reads) - min(reads)) * kelvin_per_volt
     values["vout_restart_mv"] = 1e3 * reads[0]
     return values

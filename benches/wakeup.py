@@ -33,7 +33,7 @@ def figures(rows, temp, vdd, vdd_logic):
             raise readout.BadInput(f"read {read}: valid rose {len(valid)} times")
         end = fall - GUARD
         final = waveform.average(times, wave["vout"], end - FINAL_WINDOW, end)
-        kelvin_per_volt = readout.kelvin_per_volt(final, readout.V0, (temp + readout.KELVIN) / (final + readout.V0), readout.C2)
+        kelvin_per_volt = readout.sensitivity(final, temp)
         band = BAND_C / kelvin_per_volt
         settle = waveform.settled_after(times, wave["vout"], final, band, rise, end)
         at_valid = waveform.value_at(times, wave["vout"], valid[0])

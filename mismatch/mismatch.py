@@ -96,16 +96,8 @@ def ratio(low, high, pointer):
 def output(temp, gain):
     """Output of a read at temp whose dVbe is gain times the nominal."""
     shift = readout.V0 - readout.VOFF
-    linear = nominal_linear(temp)
+    linear = readout.linear_temperature(temp)
     return gain * (SLOPE * (linear + readout.KELVIN) - shift) - readout.VOFF
-
-
-def nominal_linear(temp):
-    """Tlin whose readout with the design C2 is temp."""
-    c2 = readout.C2
-    if c2 == 0:
-        return temp
-    return readout.TRIM_C + (math.sqrt(1 + 4 * c2 * (temp - readout.TRIM_C)) - 1) / (2 * c2)
 
 
 def trimmed_errors(trim_outputs, test_reads):

@@ -28,7 +28,7 @@ def synthetic(offsets=(1e-4, 2e-4), shift=0.0, valid_drop=None):
 
 
 def kelvin_per_volt():
-    return readout.kelvin_per_volt(HELD, readout.V0, (TEMP + readout.KELVIN) / (HELD + readout.V0), readout.C2)
+    return (TEMP + readout.KELVIN) / (HELD + readout.V0) * (1 + 2 * readout.C2 * (TEMP - 27.0))
 
 
 def test_known_answer():

@@ -12,7 +12,7 @@ import readout
 
 def kelvin_per_volt(dvbe, temp=27.0):
     vout = 20 * dvbe - readout.VOFF
-    return readout.kelvin_per_volt(vout, readout.V0, (temp + readout.KELVIN) / (vout + readout.V0), readout.C2)
+    return (temp + readout.KELVIN) / (vout + readout.V0) * (1 + 2 * readout.C2 * (temp - 27.0))
 
 
 def test_known_sum():

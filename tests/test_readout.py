@@ -79,3 +79,19 @@ def test_read_wrdata_refuses_garbled(tmp_path, text):
 def test_read_wrdata_refuses_missing(tmp_path):
     with pytest.raises(readout.BadInput):
         readout.read_wrdata(tmp_path / "absent.txt", 2)
+
+
+def test_sensitivity_known_answer():
+    # at 27 C the curvature term has no slope, so dT/dV is the trimmed gain
+    assert readout.sensitivity(0.05, 27.0) == pytest.approx(300.15 / (0.05 + readout.V0), rel=1e-12)
+    # at 85 C it is scaled by 1 + 2 C2 (85 - 27), below the gain since C2 < 0
+    hot = readout.sensitivity(0.37, 85.0)
+    assert hot == pytest.approx(358.15 / (0.37 + readout.V0) * (1 + 2 * readout.C2 * 58), rel=1e-9)
+    assert hot < 358.15 / (0.37 + readout.V0)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 85.0])
+def test_linear_temperature_inverts_the_curvature(temp):
+    linear = readout.linear_temperature(temp)
+    assert linear + readout.C2 * (linear - 27.0) ** 2 == pytest.approx(temp, abs=1e-9)
+    assert readout.linear_temperature(temp, 0.0) == temp

@@ -54,7 +54,7 @@ def test_shortest_restart_in_both_orders(restarts):
 @pytest.mark.parametrize("outputs", [(0.05, 0.051), (0.051, 0.05)])
 def test_spread_in_both_orders(outputs):
     values = supply.figures(synthetic(outputs=outputs), TEMP, LOGIC)
-    kelvin_per_volt = readout.kelvin_per_volt(outputs[0], readout.V0, (TEMP + readout.KELVIN) / (outputs[0] + readout.V0), readout.C2)
+    kelvin_per_volt = (TEMP + readout.KELVIN) / (outputs[0] + readout.V0) * (1 + 2 * readout.C2 * (TEMP - 27.0))
     assert values["read_spread_c"] == pytest.approx(1e-3 * kelvin_per_volt, rel=1e-2)
     assert values["read_spread_c"] > 0.1
 

@@ -2,7 +2,6 @@
 # test_transfer.py    figures of the transfer bench
 # ------------------------------------------------------------------------------
 
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -21,15 +20,8 @@ def write(folder, lines):
     return path
 
 
-def linear(temp, c2=readout.C2):
-    """Tlin whose readout Tlin + C2 (Tlin - 27)^2 is temp."""
-    if c2 == 0:
-        return temp
-    return readout.TRIM_C + (math.sqrt(1 + 4 * c2 * (temp - readout.TRIM_C)) - 1) / (2 * c2)
-
-
 def ptat_line(temp, volts_per_kelvin=5e-3, offset=0.0, c2=readout.C2):
-    vout = volts_per_kelvin * (linear(temp, c2) + readout.KELVIN) - readout.V0 + offset
+    vout = volts_per_kelvin * (readout.linear_temperature(temp, c2) + readout.KELVIN) - readout.V0 + offset
     return f"{temp:g} {vout:.9e} 1.2"
 
 
