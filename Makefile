@@ -31,7 +31,7 @@ v0:
 # array alone under 30 mismatch samples, then the channel under four of them
 mismatch: build/sequencer_vector.so layout
 	mkdir -p build
-	$(PYTHON) mismatch/mismatch.py -j $(JOBS) | tee build/mismatch.log
+	$(PYTHON) mismatch/mismatch.py -j $$(( ($(JOBS) + 1) / 2 )) | tee build/mismatch.log
 
 # block benches at the crossings of process, supply, temperature and passives
 crossings: build/sequencer_vector.so layout

@@ -12,7 +12,7 @@ Vhold_src   hold_src   0 0
 
 .control
 save i(Vvdd) i(Vlogic) enable valid
-tran 50n 83u
+tran 50n 63u
 let ivdd = -i(Vvdd)
 let ilogic = -i(Vlogic)
 wrdata powerdown_waves.txt ivdd ilogic v(enable) v(valid)

@@ -34,13 +34,17 @@ class RunError(Exception):
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(bench, samples, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples), "-j", str(jobs)]
-    print("$", " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT)
-    if done.returncode != 0:
-        raise RunError(f"{bench}: signoff sim exited {done.returncode}")
-    return OUT / f"mismatch.sim.{bench}" / "spec" / bench
+def simulate(benches, samples, jobs):
+    """Run the benches side by side, each on jobs cores, and return their run folders."""
+    runs = []
+    for bench in benches:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples), "-j", str(jobs)]
+        print("$", " ".join(command), flush=True)
+        runs.append((bench, subprocess.Popen(command, cwd=ROOT)))
+    failed = [bench for bench, run in runs if run.wait() != 0]
+    if failed:
+        raise RunError(f"signoff sim failed for {', '.join(failed)}")
+    return [OUT / f"mismatch.sim.{bench}" / "spec" / bench for bench in benches]
 
 
 def sample_folders(folder, samples):
@@ -154,13 +158,14 @@ def main():
     parser = argparse.ArgumentParser(description="trimmed error under mismatch at tt")
     parser.add_argument("--units", type=int, default=30, help="mismatch samples of the array alone")
     parser.add_argument("--channels", type=int, default=4, help="mismatch samples of the whole channel")
-    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="cores for each of the two channel benches")
     args = parser.parse_args()
     if args.channels > args.units:
         parser.error("the channel samples must be among the array samples")
 
     names = [f"{kind}_{unit}" for kind in ("low", "high") for unit in range(UNITS)]
-    folders = sample_folders(simulate("array_units", args.units, args.jobs), args.units)
+    (unit_folder,) = simulate(["array_units"], args.units, args.jobs)
+    folders = sample_folders(unit_folder, args.units)
     part_one = {}
     for sample, folder in folders.items():
         values = printed(folder / "run.log", names)
@@ -170,8 +175,7 @@ def main():
 
     part_two, baseline = {}, None
     if args.channels:
-        trim_folder = simulate("channel_trim", args.channels, args.jobs)
-        test_folder = simulate("channel_test", args.channels, args.jobs)
+        trim_folder, test_folder = simulate(["channel_trim", "channel_test"], args.channels, args.jobs)
         vdd_logic = 1.2
         baseline = worst(channel_errors(trim_folder / "tt" / "trim_reads.txt", test_folder / "tt" / "test_reads.txt", vdd_logic))
         trims, tests = sample_folders(trim_folder, args.channels), sample_folders(test_folder, args.channels)

@@ -107,7 +107,14 @@ The curvature comes from the model's nf(T), which the hbt corners do not move, s
 
 The current array and the npn pair are drawn by one KLayout script each (`layout/array.py`, `layout/npn_pair.py`, `make layout`) from the kit's pmosHV, nmosHV and rppd PCells and the npn13G2 cell of sg13g2_pr.gds, into `build/gds/`. Each has a configuration of kind analog with one row on the block alone, and each passes DRC, LVS and its row at the three corners (`signoff run signoff/array.toml`, `signoff run signoff/npn_pair.toml`).
 
-LAYOUT_TABLE
+The table below gives the figures of the `signoff run` of each configuration in the CI run of section 12.
+
+| Block | Size | Area | DRC | LVS | Block row | Worst, at corner |
+|---|---|---|---|---|---|---|
+| array | 296.4 x 179.2 um | 53,129 um2 | 0 errors | match, 111 devices | side current against nine times the reference, at most 0.5 % | 0.263 % at slow_cold (0.254 % at tt and fast_hot) |
+| npn_pair | 44.2 x 30.8 um | 1,363 um2 | 0 errors | match, 8 devices | 17:1 dVbe over (kT/q) ln 17, 1.00 to 1.05 | 1.035 at fast_hot (1.027 at tt, 1.017 at slow_cold) |
+
+Each configuration also plants one fault. In the array, a layout script whose power-down switch of the cascode line takes its gate from pwr_b instead of pwr must fail LVS, and it does. The channel simulates the extracted array as Magic gives it, and the extracted npn pair less its 16 shorted dummies (design note "Operating point of the loop benches"), which LVS drops in any case.
 
 The array places its 18 units and the reference in a 4 by 5 grid inside a ring of dummy units. Units 2j and 2j+1 sit point-symmetric about the centre, so the four units of every read (the pointer is always even) share the grid's centroid. The gate line is fed at the centre of every row, and the steering switches sit below the ring. The npn pair interleaves its eight devices as 1212 over 2121 inside a ring of 16 dummies with all terminals on vss.
 
@@ -117,13 +124,34 @@ The array places its 18 units and the reference in a 4 by 5 grid inside a ring o
 
 ## 8. Mismatch
 
-MISMATCH_TEXT
+`make mismatch` runs the array alone at tt under 30 fixed mismatch samples. For each sample the bench steers every unit in turn as the low unit with the npn nodes held at 0.647 and 0.722 V, and mismatch/mismatch.py works out, from the 18 low and high currents, the gain of every read of one pointer cycle (pointers 0, 4, 8, 12, 16, 2, 6, 10, 14). The gain is trimmed on the mean of the nine reads at 27 C, as firmware would trim, and every read of the cycle at -40 and 85 C is then read through the design's V0 and C2. The table gives the spread of the worst error of each sample, from the extracted array (run of `python3 mismatch/mismatch.py --channels 0` on this tree).
+
+| Samples | Worst | Mean of the worst | Sigma of the worst |
+|---|---|---|---|
+| 30 | 0.108 C (sample 20) | 0.061 C | 0.065 C |
+
+These errors come from the units alone, on top of the channel's nominal error (section 2). The second part of the run, the whole channel under four of the same samples (nine reads at 27 C for the trim, three reads each at -40 and 85 C, the pointer rotating as in use), MISMATCH_CHANNEL
 
 ## 9. Crossings
 
 CROSSINGS_TEXT
 
-## 10. Use
+## 10. Runs outside CI
+
+The following runs were made once while the blocks were designed, in plain ngspice decks outside the project's benches unless named, and their decks were not kept. The amplifier and the vcm source have not changed since. They are schematic figures.
+
+| Run | Result |
+|---|---|
+| Amplifier DC gain, outputs at vcm plus or minus 0.4 V | 90.4 dB at tt, 91.1 dB at slow_cold, 89.0 dB at fast_hot |
+| Amplifier current with iamp and CMFB | 92.2 uA at tt |
+| Integrator settling of a 0.4 V step in transfer | error 3.8e-5 to 4.6e-5 at 2 us, below 3e-7 at 3 us, every corner |
+| Amplifier offset, 8 mismatch seeds at tt, auto-zero | 1.34 mV sigma in each chopper state, the two states within 6 uV of opposite |
+| Unit current change for an 80 mV output step | 7e-9 at tt, 2e-9 at slow_cold, 5e-7 at fast_hot |
+| vcm source resistance | 6.4 kOhm at tt, 7.1 kOhm at slow_cold, 5.8 kOhm at fast_hot |
+| CIN plate ramp at power-down, network and npn pair with ideal currents | ramp 0.18, 0.22 and 0.23 us, npn node above -28, -34 and -41 mV at slow_cold, tt and fast_hot |
+| npn bench at 0.5/8.5 uA and at 8/136 uA a side (slope attempts 2 and 3) | slope of 20 dVbe 5.238 to 5.251 mV/K at the three corners |
+
+## 11. Use
 
 Two commands do all the set-up on a fresh machine with the tools of the build image (ngspice 45, Icarus Verilog, Verilator, KLayout, Python 3 and `signoff`).
 
@@ -140,10 +168,10 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the decks that run several transients could not use it (design note "Co-simulated sequencer across several transients"). The sequencer's own testbenches, the testbench of the Verilator wrapper and the reset test run in Icarus, and the cosim bench checks the steering lines through the d_cosim instance itself.
 
-## 11. Run time
+## 12. Run time
 
 RUNTIME_TEXT
 
-## 12. Open items
+## 13. Open items
 
 Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet. The noise figure is an upper bound, because the two sides' sampled noise is counted as independent.
