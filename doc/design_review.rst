@@ -56,7 +56,8 @@ Figures of the runs are given in the datasheet, with the run that made each.
      - erodes margin on parts
      - Units of about 800 um2 of gate (sigma(I)/I near 0.07 %), gain trimmed
        on the mean of one pointer cycle.
-     - make mismatch (not yet run; listed as pending)
+     - make mismatch: the array alone under 30 samples ran; the whole
+       channel under four of them has not finished and is listed as pending
    * - DR-5
      - 85 C. A readout zero fitted from nf(T) alone ignores the reverse Early
        effect, re and self-heating, and leaves about 1 C.
@@ -170,17 +171,23 @@ Figures of the runs are given in the datasheet, with the run that made each.
      - The stability and noise benches fed the amplifier an ideal 10 uA and
        18 uA into each npn.
      - hides corner effects
-     - Both benches take iamp and vcm from the bias block and steer the array
-       to the real 2 and 34 uA states.
+     - Both benches share one netlist (benches/loop.inc) that takes iamp and
+       vcm from the bias block and steers the array to the real 2 and 34 uA
+       states, and they find its operating points as the design note
+       "Operating point of the loop benches" gives.
      - stability bench, noise bench
    * - R3-7
      - The noise estimate counted the vcm noise on both CIN plates as
        independent and left out the noise stored on CF when auto-zero opens.
      - misstates a stretch figure
-     - Each sampled term is taken across both sides, so the common vcm noise
-       drops out as in the read, and the auto-zero state is added. vcm was
-       not filtered further, since it reaches the read only as common mode.
-     - noise bench (estimate from .noise)
+     - Partly fixed. The auto-zero state is added, and the bench takes iamp
+       and vcm from the bias block. Probes across both sides of the
+       network's inner plates left the operating point singular, so each
+       sampled term is still taken on one side and counted for both, an
+       upper bound that counts the common vcm noise twice. vcm was not
+       filtered further, since it reaches the read only as common mode.
+       The differential estimate stays in the pending list.
+     - noise bench (estimate from .noise, upper bound)
    * - R3-8
      - At every power-down the CIN plates fell from vcm to vss in nanoseconds
        and pulled both npn nodes to about -0.66 V, forward-biasing the

@@ -35,7 +35,54 @@ The channel is built from seven leaf blocks, one SPICE file each under `circuits
 
 ## 2. Results
 
-RESULTS_TABLE
+The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array and npn pair as extracted from their layouts, every other block from its schematic (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 12, which also leaves its table in `build/signoff/tempsense/spec/table.md`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.083 C | 0.039 C | 0.107 C | transfer |
+| Error after 27 C trim, stretch | within 0.5 C | 0.083 C | 0.039 C | 0.107 C | transfer, met |
+| Slope before trim | 4.785 to 4.981 mV/K | 5.251 | 5.249 | 5.252 | transfer, unmet (DR-1, out of reach) |
+| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -14.5 uV | | | offset, 30 mismatch samples |
+| Wake-up to output settled within 0.25 C | 40 us | 30.15 us | 30.15 us | 30.15 us | wakeup |
+| Active current from vdd | 350 uA | 218.8 uA | | | wakeup |
+| Power-down current from vdd | 1 uA | | | 0.126 uA at 3.0 V, 0.187 uA at 3.6 V | powerdown |
+| Power-down current from vdd_logic, reported | | | | 0.30 uA | powerdown |
+| Largest npn junction voltage | 1.5 V | 0.74 V | 0.82 V | 0.67 V | wakeup |
+| Phase margin, auto-zero | 55 deg | 66.9 | 66.8 | 66.5 | stability |
+| Phase margin, transfer | 55 deg | 114.1 | 112.5 | 114.0 | stability |
+| Phase margin, common-mode loop | 50 deg | 74.6 | 74.8 | 74.3 | stability |
+| Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup |
+| Noise per conversion, estimate from .noise | 0.05 C rms | 0.101 C | 0.087 C | 0.114 C | noise, upper bound, unmet (stretch) |
+| Sequencer testbench failures | 0 | 0 | | | logic (Icarus) |
+| Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
+| Model agreement, model sweep | 0.2 C, 1.0 C | | | | not built |
+| Sequencer flow slack, DRC, antennas | 0 | | | | not built |
+
+The rows below are held by `signoff/tempsense.toml` as the project's own, from the design review record.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Array side current within 0.1 % after enable (R2-1) | 11 us | 5.86 us | 6.74 us | 5.16 us | startup |
+| Phase margin in hold with the ADC load (R2-2) | 55 deg | 80.5 | 80.7 | 80.0 | stability |
+| Phase margin, vcm follower | 55 deg | 75.1 | 76.5 | 73.5 | stability |
+| Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability |
+| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.014 nA | 0.056 nA | 0.003 nA | wakeup |
+| Output at valid against its settled value (DR-8) | 0.25 C | 0.000 C | 0.000 C | 0.000 C | wakeup |
+| Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -45 mV | -35 mV | -56 mV | wakeup |
+| CIN/CF, both sides (R3-1) | 5 within 0.1 % | 5.000 | 5.000 | 5.000 | caps |
+| COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.3000 | 0.3000 | 0.3000 | caps |
+| Detector trip (R3-3) | 0.3 to 0.9 V | 0.598 V | 0.688 V | 0.503 V | supply_detector |
+| Detector current (R3-3) | 0.4 uA | 0.151 uA | 0.141 uA | 0.163 uA | supply_detector |
+| Dip to 0.3 V to shifters forced (R3-11) | 500 ns | 134 ns | 114 ns | 154 ns | supply_detector |
+| vdd current, vdd_logic absent (R3-3) | 1 uA | | | 0.027 uA | supply |
+| vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | 0.50 uA | supply |
+| valid low until a new read after a dip (R3-11) | 29 us | | | 30.05 us | supply |
+| Reads restarted after dips agree (R3-11) | 0.25 C | | | 2e-7 C | supply |
+| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.0043 C | | adc_load |
+| Hold output after two acquisitions | 0.05 C | | 0.00004 C | | adc_load |
+| Steering order through the d_cosim instance | 0 | 0 | 0 | 0 | cosim |
+
+The slow_cold column of the wake-up bench is the run that DR-3 asks for, with the slowest bias start. The vdd current in power-down includes the vdd_logic detector's 0.15 uA, drawn in every power-down.
 
 ## 3. Ports
 
@@ -69,7 +116,7 @@ A read starts on the third clock edge after enable rises (two synchroniser stage
 
 hold is sampled once, when the count starts, so a change in the middle of a read acts on the next one. enable low clears the read at once, without a clock, and so does supply_ok low from the detector (a vdd_logic dip or a missing logic supply). The pointer survives both.
 
-At power-down the CIN plates are pulled to vss through current-limited switches within 0.25 us, while 8/0.45 um ties hold the npn nodes, so no npn node falls below -50 mV, also through a 150 ns enable pulse. While vdd_logic is absent or below the detector's trip (0.5 to 0.7 V), every level shifter is held in its power-down state and the sequencer is cleared. The detector draws 0.14 to 0.16 uA from vdd while vdd_logic is up.
+At power-down the CIN plates are pulled to vss through current-limited switches within 0.25 us, while 8/0.45 um ties hold the npn nodes, so no npn node falls below -56 mV (wakeup bench, fast_hot), also through a 150 ns enable pulse. While vdd_logic is absent or below the detector's trip (0.5 to 0.7 V), every level shifter is held in its power-down state and the sequencer is cleared. The detector draws 0.14 to 0.16 uA from vdd while vdd_logic is up.
 
 ## 5. Readout
 
@@ -130,11 +177,27 @@ The array places its 18 units and the reference in a 4 by 5 grid inside a ring o
 |---|---|---|---|
 | 30 | 0.108 C (sample 20) | 0.061 C | 0.065 C |
 
-These errors come from the units alone, on top of the channel's nominal error (section 2). The second part of the run, the whole channel under four of the same samples (nine reads at 27 C for the trim, three reads each at -40 and 85 C, the pointer rotating as in use), MISMATCH_CHANNEL
+These errors come from the units alone, on top of the channel's nominal error (section 2). The second part of the run, the whole channel under four of the same samples (nine reads at 27 C for the trim, three reads each at -40 and 85 C, the pointer rotating as in use), has not finished. Its first run completed the four trim transients (the ninth read at 27 C spread from 64.6 to 66.0 mV over the four samples, before any trim) but stopped in the test transients at signoff's limit of 30 minutes a run, on a machine loaded with other runs. The limit was raised to 120 minutes (`mismatch/mismatch.toml`), and the second run was stopped unfinished to leave the machine to the CI run. The part stays in the pending list.
 
 ## 9. Crossings
 
-CROSSINGS_TEXT
+`make crossings` runs the shortest bench of each block (caps, level_shifter, supply_detector, npn, startup, stability) at seven corners beyond the three of sign-off: slow_hot (ss, 3.0 V, 85 C), fast_cold (ff, 3.6 V, -40 C), fast_hot_low (ff, 3.0 V, 85 C), slow transistors with fast passives at -40 C, fast transistors with slow passives at 85 C, sf at -40 C and fs at 85 C. The table gives the range over the seven corners, from the run of `make crossings` on this tree, with the drawn array and npn pair extracted and every other block from its schematic.
+
+| Row | Limit | Range over the crossings |
+|---|---|---|
+| CIN/CF, COFF/CF | 0.1 % | 5.000 and 0.300 at every crossing |
+| Detector trip | 0.3 to 0.9 V | 0.483 V (fast_hot_low) to 0.688 V (slow transistors, fast passives) |
+| Detector current | 0.4 uA | 0.094 to 0.245 uA (fast_cold) |
+| Detector response to a dip | 500 ns | 101 to 179 ns (fast_hot_low) |
+| Bias start-up | 10 us | 0.21 to 0.41 us (slow_hot) |
+| Array side current within 0.1 % | 11 us | 5.27 to 6.44 us (slow_hot) |
+| Phase margin, auto-zero, transfer, hold | 55 deg | 65.9 deg (fast_cold), 111.2 deg, 79.5 deg (fast_hot_low) |
+| Phase margin, common-mode loop | 50 deg | 74.2 deg (fast_cold) |
+| Phase margin, vcm follower and gate-line buffer | 55 deg | 73.2 deg (fast_cold) and 90.4 deg |
+| Level shifter, 5 pF | | delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA |
+| npn bench, worst error after trim with the design's V0 and C2 | | -0.075 C (bcs hbt) to 0.081 C (wcs hbt) |
+
+One crossing failed: at fs_hot the stability bench found no operating point (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"), so its six margins are not measured there. It stays in the pending list.
 
 ## 10. Runs outside CI
 
@@ -170,8 +233,18 @@ The channel decks co-simulate the sequencer through ngspice's d_cosim with its V
 
 ## 12. Run time
 
-RUNTIME_TEXT
+The following times were measured on the 8-core build machine, from `/usr/bin/time` around `bash .ci/run` on a clean clone of this tree with an empty HOME and nothing else running.
+
+| Run | Wall | CPU |
+|---|---|---|
+| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 46.4 min | 244.6 min |
+| offset bench, 31 reads of 32 us (median 3.0 min each) | | 91 min |
+| transfer bench, three reads at each corner | | 54 min |
+| wakeup bench, 78 us at each corner (28 min at slow_cold) | | 44 min |
+| powerdown, adc_load, supply, stability and the rest | | 55 min |
+
+The per-bench figures are wall times of each run from the modification times of its files, with eight runs side by side, so they add up to about the CPU time. The CPU time is above the 180 minutes that a 2-core machine can take inside the CI limit with margin: there the run would need about two hours. The offset bench's 30 mismatch reads take over a third of it, and the runs at -40 C are the slowest. This stands as an open item of the CI set-up.
 
 ## 13. Open items
 
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet. The noise figure is an upper bound, because the two sides' sampled noise is counted as independent.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The second part of the mismatch run (the whole channel under mismatch) has not finished (section 8), and the stability bench did not converge at the fs_hot crossing (section 9). The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet. The noise figure is an upper bound, because the two sides' sampled noise is counted as independent.
