@@ -12,18 +12,18 @@ channel noise estimate from .noise in the sampling, auto-zero and transfer state
 
 .include loop.inc
 
-* The reference source is the input that .noise asks for; it needs an AC
-* magnitude, which nothing else reads.
 .control
 shell rm -f noise_states.txt
 
-* below 0 C, operating points by a transient from zero alone after every
-* reset, as in the stability bench
 * npn starting points, 2 mV/K below 0.65 V at 27 C
 let vbe_low = 0.65 - 0.002*($temp - 27)
 let vbe_high = vbe_low + 0.075*($temp + 273.15)/300.15
 alterparam vbe_low = $&vbe_low
 alterparam vbe_high = $&vbe_high
+
+* Each state is reloaded, and below 0 C its operating point comes from a
+* transient from zero alone, as in the stability bench. The reference source
+* is the input that .noise asks for; it needs an AC magnitude after each reset.
 
 * auto-zero state, stored on CF as it opens
 alterparam config=1

@@ -12,7 +12,6 @@ SIGNALS = ("vout", "ivdd", "iref", "logic", "valid")
 ABSENT = (4e-6, 8e-6)
 RAMP = (8e-6, 18e-6)
 SETTLE_WINDOW = 0.5e-6
-BAND_C = 0.25
 
 
 def dips(times, logic, vdd_logic):
@@ -39,20 +38,20 @@ def figures(rows, temp, vdd_logic):
 
     # after each dip valid must stay low until a whole new read has run
     rises = waveform.crossings(times, valid, vdd_logic / 2, rising=True)
-    reads = []
+    restarts, reads = [], []
     for start, end in dips(times, logic, vdd_logic):
         later = [time for time in rises if time > end]
         if waveform.value_at(times, valid, end + 0.1e-6) > vdd_logic / 2:
             later = [end]
         if not later:
             raise readout.BadInput(f"no read completed after the dip at {1e6 * start:.2f} us")
-        restart = later[0] - end
-        values["restart_min_us"] = min(values.get("restart_min_us", restart * 1e6), restart * 1e6)
+        restarts.append(later[0] - end)
         falls = [time for time in waveform.crossings(times, valid, vdd_logic / 2, rising=False) if time > later[0]]
         stop = falls[0] if falls else times[-1]
         reads.append(waveform.average(times, vout, stop - SETTLE_WINDOW, stop))
 
     kelvin_per_volt = readout.sensitivity(reads[0], temp)
+    values["restart_min_us"] = 1e6 * min(restarts)
     values["read_spread_c"] = (max(reads) - min(reads)) * kelvin_per_volt
     values["vout_restart_mv"] = 1e3 * reads[0]
     return values
