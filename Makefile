@@ -29,9 +29,10 @@ v0:
 	$(SIGNOFF) sim $(CONFIG) npn --corner tt --samples 0 -j 1
 
 # array alone under 30 mismatch samples, then the channel under four of them
+# beside its nominal runs
 mismatch: build/sequencer_vector.so layout
 	mkdir -p build
-	$(PYTHON) mismatch/mismatch.py -j $$(( ($(JOBS) + 1) / 2 )) | tee build/mismatch.log
+	$(PYTHON) mismatch/mismatch.py -j $$(( $(JOBS) > 3 ? ($(JOBS) - 2) / 2 : 1 )) | tee build/mismatch.log
 
 # block benches at the crossings of process, supply, temperature and passives
 crossings: build/sequencer_vector.so layout

@@ -4,6 +4,10 @@
 
 .include ../circuits/tempsense.sp
 
+* KLU in place of Sparse 1.3 for the channel's matrix (design note "Run time
+* of the channel benches"); .noise, which it breaks, is not run on the channel
+.option klu
+
 * vdd ramped at power-on so the run starts from a defined zero state; each
 * deck drives vdd_logic (Vlogic) itself
 Vvdd   vdd       0 PWL(0 0 200n {vdd})

@@ -5,10 +5,10 @@ channel noise estimate from .noise in the sampling, auto-zero and transfer state
 
 * ngspice has no periodic noise analysis, so a read is estimated from three
 * static states of the loop bench's network: hold (which is also the sampling
-* state), auto-zero and transfer A. The sampled terms are taken on one side
-* and counted for both as independent, which counts the noise common to both
-* sides (vcm) twice: the estimate is an upper bound. Probes across both sides
-* of the network's inner plates left the operating point singular.
+* state), auto-zero and transfer A. .noise takes one node pair as its output,
+* so a term sampled across both sides, (a - b) - (c - d), comes from the six
+* pairs of its four nodes (noise.py sums them); the noise common to both
+* sides, such as that of vcm, cancels in the sum as it does in the channel.
 
 .include loop.inc
 
@@ -34,9 +34,20 @@ end
 alter vref acmag=1
 op
 let dvbe = v(q2) - v(q1)
-echo $&dvbe > noise_states.txt
+echo dvbe $&dvbe > noise_states.txt
+* (sump - cfp) - (sumn - cfn), nodes 1 to 4
 noise v(sump, xnet.cfp) VREF dec 20 10k 10G
-echo $&onoise_total >> noise_states.txt
+echo autozero 1 2 $&onoise_total >> noise_states.txt
+noise v(sump, sumn) VREF dec 20 10k 10G
+echo autozero 1 3 $&onoise_total >> noise_states.txt
+noise v(sump, xnet.cfn) VREF dec 20 10k 10G
+echo autozero 1 4 $&onoise_total >> noise_states.txt
+noise v(xnet.cfp, sumn) VREF dec 20 10k 10G
+echo autozero 2 3 $&onoise_total >> noise_states.txt
+noise v(xnet.cfp, xnet.cfn) VREF dec 20 10k 10G
+echo autozero 2 4 $&onoise_total >> noise_states.txt
+noise v(sumn, xnet.cfn) VREF dec 20 10k 10G
+echo autozero 3 4 $&onoise_total >> noise_states.txt
 
 * transfer A state
 alterparam config=2
@@ -46,7 +57,7 @@ if $temp lt 0
 end
 alter vref acmag=1
 noise v(outp, outn) VREF dec 20 10k 10G
-echo $&onoise_total >> noise_states.txt
+echo transfer $&onoise_total >> noise_states.txt
 
 * hold and sampling state
 alterparam config=3
@@ -55,10 +66,21 @@ if $temp lt 0
   optran 0 0 0 10n 40u 0
 end
 alter vref acmag=1
+* (cinp - q1) - (cinn - q2), nodes 1 to 4
 noise v(xnet.cinp, q1) VREF dec 20 10k 10G
-echo $&onoise_total >> noise_states.txt
+echo sample 1 2 $&onoise_total >> noise_states.txt
+noise v(xnet.cinp, xnet.cinn) VREF dec 20 10k 10G
+echo sample 1 3 $&onoise_total >> noise_states.txt
+noise v(xnet.cinp, q2) VREF dec 20 10k 10G
+echo sample 1 4 $&onoise_total >> noise_states.txt
+noise v(q1, xnet.cinn) VREF dec 20 10k 10G
+echo sample 2 3 $&onoise_total >> noise_states.txt
+noise v(q1, q2) VREF dec 20 10k 10G
+echo sample 2 4 $&onoise_total >> noise_states.txt
+noise v(xnet.cinn, q2) VREF dec 20 10k 10G
+echo sample 3 4 $&onoise_total >> noise_states.txt
 noise v(outp, outn) VREF dec 20 10k 10G
-echo $&onoise_total >> noise_states.txt
+echo hold $&onoise_total >> noise_states.txt
 .endc
 
 .end

@@ -5,6 +5,11 @@ channel with the logic supply absent, ramping and dipping
 
 .include channel.inc
 
+* Sparse 1.3, as before the other channel benches moved to KLU: with the
+* npn13G2 at zero current through a long power-down, this bench stopped with
+* 'timestep too small' under each looser setting tried
+.option sparse
+
 * vdd_logic absent for 8 us, ramped over 10 us, then dipped to 0.3 V for 1 us
 * in transfer 1 of the first read and again after its valid
 Vlogic vdd_logic 0 PWL(0 0 8u 0 18u {vdd_logic}

@@ -180,14 +180,14 @@ Figures of the runs are given in the datasheet, with the run that made each.
      - The noise estimate counted the vcm noise on both CIN plates as
        independent and left out the noise stored on CF when auto-zero opens.
      - misstates a stretch figure
-     - Partly fixed. The auto-zero state is added, and the bench takes iamp
-       and vcm from the bias block. Probes across both sides of the
-       network's inner plates left the operating point singular, so each
-       sampled term is still taken on one side and counted for both, an
-       upper bound that counts the common vcm noise twice. vcm was not
+     - The auto-zero state is added, and the bench takes iamp and vcm from
+       the bias block. Each sampled term is taken across both sides,
+       (a - b) - (c - d), from the .noise totals of the six pairs of its four
+       nodes, so the noise common to both sides cancels as in the channel.
+       Probes that read the term directly left the operating point singular
+       (design note "Probes across both sides of the network"). vcm was not
        filtered further, since it reaches the read only as common mode.
-       The differential estimate stays in the pending list.
-     - noise bench (estimate from .noise, upper bound)
+     - noise bench (estimate from .noise)
    * - R3-8
      - At every power-down the CIN plates fell from vcm to vss in nanoseconds
        and pulled both npn nodes to about -0.66 V, forward-biasing the

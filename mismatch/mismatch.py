@@ -34,17 +34,25 @@ class RunError(Exception):
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(benches, samples, jobs):
-    """Run the benches side by side, each on jobs cores, and return their run folders."""
-    runs = []
-    for bench in benches:
+def simulate(runs):
+    """Run (bench, samples, jobs) side by side and return each run's bench folder.
+
+    A run with samples 0 is the nominal one and gets a folder of its own, since
+    runs of one bench share their folder otherwise.
+    """
+    started = []
+    for bench, samples, jobs in runs:
         command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples), "-j", str(jobs)]
+        folder = OUT / f"mismatch.sim.{bench}"
+        if samples == 0:
+            folder = OUT / f"mismatch.nominal.{bench}"
+            command += ["--out", str(folder)]
         print("$", " ".join(command), flush=True)
-        runs.append((bench, subprocess.Popen(command, cwd=ROOT)))
-    failed = [bench for bench, run in runs if run.wait() != 0]
+        started.append((bench, folder, subprocess.Popen(command, cwd=ROOT)))
+    failed = [bench for bench, _, run in started if run.wait() != 0]
     if failed:
         raise RunError(f"signoff sim failed for {', '.join(failed)}")
-    return [OUT / f"mismatch.sim.{bench}" / "spec" / bench for bench in benches]
+    return [folder / "spec" / bench for bench, folder, _ in started]
 
 
 def sample_folders(folder, samples):
@@ -158,13 +166,13 @@ def main():
     parser = argparse.ArgumentParser(description="trimmed error under mismatch at tt")
     parser.add_argument("--units", type=int, default=30, help="mismatch samples of the array alone")
     parser.add_argument("--channels", type=int, default=4, help="mismatch samples of the whole channel")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help="cores for each of the two channel benches")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="cores for each of the two channel benches under mismatch")
     args = parser.parse_args()
     if args.channels > args.units:
         parser.error("the channel samples must be among the array samples")
 
     names = [f"{kind}_{unit}" for kind in ("low", "high") for unit in range(UNITS)]
-    (unit_folder,) = simulate(["array_units"], args.units, args.jobs)
+    (unit_folder,) = simulate([("array_units", args.units, args.jobs)])
     folders = sample_folders(unit_folder, args.units)
     part_one = {}
     for sample, folder in folders.items():
@@ -175,9 +183,12 @@ def main():
 
     part_two, baseline = {}, None
     if args.channels:
-        trim_folder, test_folder = simulate(["channel_trim", "channel_test"], args.channels, args.jobs)
+        trim_folder, test_folder, trim_nominal, test_nominal = simulate(
+            [("channel_trim", args.channels, args.jobs), ("channel_test", args.channels, args.jobs),
+             ("channel_trim", 0, 1), ("channel_test", 0, 1)])
         vdd_logic = 1.2
-        baseline = worst(channel_errors(trim_folder / "tt" / "trim_reads.txt", test_folder / "tt" / "test_reads.txt", vdd_logic))
+        baseline = worst(channel_errors(trim_nominal / "tt" / "trim_reads.txt", test_nominal / "tt" / "test_reads.txt",
+                                        vdd_logic))
         trims, tests = sample_folders(trim_folder, args.channels), sample_folders(test_folder, args.channels)
         for sample in trims:
             part_two[sample] = worst(channel_errors(trims[sample] / "trim_reads.txt", tests[sample] / "test_reads.txt", vdd_logic))

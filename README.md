@@ -197,7 +197,7 @@ These errors come from the units alone, on top of the channel's nominal error (s
 | Level shifter, 5 pF | | delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA |
 | npn bench, worst error after trim with the design's V0 and C2 | | -0.075 C (bcs hbt) to 0.081 C (wcs hbt) |
 
-One crossing failed: at fs_hot the stability bench found no operating point (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"), so its six margins are not measured there. It stays in the pending list.
+At fs_hot the first run of the stability bench found no operating point in auto-zero (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"). The bench now takes the auto-zero point from a transient from zero at every temperature, and its seven crossings were run again (`signoff sim crossings/crossings.toml stability --corner C` for each crossing, on this tree): every margin is met, and fs_hot gives 67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold, 75.4 deg for the common-mode loop and 75.2 and 90.4 deg for the follower and the buffer. The ranges in the table include that rerun. The other benches of the table did not change.
 
 ## 10. Runs outside CI
 

@@ -10,4 +10,4 @@ Not found. The probes read the right voltage where the point converged (0.998 V 
 
 ## 3. Fix
 
-The noise bench reads each sampled term on one side (v(xnet.cinp, q1) and v(sump, xnet.cfp)), which ngspice accepts as an output without any source in the circuit, and counts the two sides as independent. That counts the noise common to both sides (vcm) twice, so the figure is an upper bound, and the bench says so. The differential estimate stays open in the pending list.
+The bench adds no source. .noise accepts any pair of nodes as its output, inner plates included, and the variance of a term (x1 - x2) - (x3 - x4) follows from the totals of the six pairs of its four nodes: with weights c that sum to zero, var(sum c x) = -sum over i < j of c_i c_j var(x_i - x_j). benches/noise.sp runs the six pairs of the sampling term (CIN top plate and npn node of each side) and of the auto-zero term (summing node and CF plate of each side), and benches/noise.py sums them. At tt the sampling term came out at 27.6 uV, against 31.9 uV on one side alone and 52.9 uV for the two sides counted as independent, and the estimate of a read fell from 0.101 C to 0.081 C (scratch run of the noise bench at tt).
