@@ -24,11 +24,10 @@ foreach config 1 2 3
   alterparam config=$config
   reset
 
-  * Below 0 C, and in auto-zero at every temperature, the operating point
-  * comes from a transient from zero alone, since Newton's iterations there
-  * can leave the npn13G2's self-heating node at NaN (auto-zero at fs and
-  * 85 C); reset clears the setting, so it follows every reset.
-  if $temp lt 0 or $config eq 1
+  * Below 0 C the operating point comes from a transient from zero alone,
+  * since Newton's iterations there can leave the npn13G2's self-heating node
+  * at NaN; reset clears the setting, so it follows every reset.
+  if $temp lt 0
     optran 0 0 0 10n 40u 0
   end
 

@@ -177,7 +177,7 @@ The array places its 18 units and the reference in a 4 by 5 grid inside a ring o
 |---|---|---|---|
 | 30 | 0.108 C (sample 20) | 0.061 C | 0.065 C |
 
-These errors come from the units alone, on top of the channel's nominal error (section 2). The second part of the run, the whole channel under four of the same samples (nine reads at 27 C for the trim, three reads each at -40 and 85 C, the pointer rotating as in use), has not finished. Its first run completed the four trim transients (the ninth read at 27 C spread from 64.6 to 66.0 mV over the four samples, before any trim) but stopped in the test transients at signoff's limit of 30 minutes a run, on a machine loaded with other runs. The limit was raised to 120 minutes (`mismatch/mismatch.toml`), and the second run was stopped unfinished to leave the machine to the CI run. The part stays in the pending list.
+These errors come from the units alone, on top of the channel's nominal error (section 2). The second part of the run, the whole channel under four of the same samples (nine reads at 27 C for the trim, three reads each at -40 and 85 C, the pointer rotating as in use), has not finished, and it stays in the pending list. Its first run stopped in the test transients at signoff's limit of 30 minutes a run. Two later runs, with looser simulator tolerances (design note "Run time of the channel benches"), stopped with "timestep too small" in the -40 C reads. The run with the channel benches' final settings was stopped before its end to leave the machine to the CI run. `mismatch/mismatch.py` now runs the nominal channel beside the samples, in folders of its own, since a sampled run does not include the nominal one.
 
 ## 9. Crossings
 
@@ -197,7 +197,7 @@ These errors come from the units alone, on top of the channel's nominal error (s
 | Level shifter, 5 pF | | delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA |
 | npn bench, worst error after trim with the design's V0 and C2 | | -0.075 C (bcs hbt) to 0.081 C (wcs hbt) |
 
-At fs_hot the first run of the stability bench found no operating point in auto-zero (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"). The bench now takes the auto-zero point from a transient from zero at every temperature, and its seven crossings were run again (`signoff sim crossings/crossings.toml stability --corner C` for each crossing, on this tree): every margin is met, and fs_hot gives 67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold, 75.4 deg for the common-mode loop and 75.2 and 90.4 deg for the follower and the buffer. The ranges in the table include that rerun. The other benches of the table did not change.
+At fs_hot the first run of the stability bench found no operating point in auto-zero, and a transient operating point that mended it there failed at fast_hot in the CI run that followed (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"). The pair's simulated netlist now starts the thermal node of each npn13G2 at no temperature rise by a nodeset, and the stability bench was run again at the three corners of sign-off and the seven crossings (`signoff sim signoff/tempsense.toml stability --corner C` and `signoff sim crossings/crossings.toml stability --corner C`, on this tree): it converged in every state and every margin is met. fs_hot gives 67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold, 75.3 deg for the common-mode loop and 75.2 and 90.4 deg for the follower and the buffer; the other crossings gave the same margins as in the table to 0.1 deg. The other benches of the table were run before the nodesets, by the run of `make crossings` named above.
 
 ## 10. Runs outside CI
 
@@ -247,4 +247,4 @@ The per-bench figures are wall times of each run from the modification times of 
 
 ## 13. Open items
 
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The second part of the mismatch run (the whole channel under mismatch) has not finished (section 8), and the stability bench did not converge at the fs_hot crossing (section 9). The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet. The noise figure is an upper bound, because the two sides' sampled noise is counted as independent.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The second part of the mismatch run (the whole channel under mismatch) has not finished (section 8). The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet.

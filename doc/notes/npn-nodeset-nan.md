@@ -13,3 +13,7 @@ Two things. A dummy npn13G2 with every terminal on vss carries no current, and i
 The channel simulates the drawn pair through its own extracted netlist, which is Magic's extraction less the 16 dummies with every terminal on one net (layout/active_devices.py, `extracted` key of the npn_pair cell in signoff/tempsense.toml). The dummies stay drawn, and LVS drops them in any case. In the loop netlist shared by both benches (benches/loop.inc), 100 MOhm from vdd to each npn node keeps a current in the pair before the array starts (1.5 % of the 2 uA low state), and the npn nodes start at the Vbe of the run's temperature (0.65 V less 2 mV/K from 27 C). Below 0 C the operating point comes from a 40 us transient from zero alone (`optran 0 0 0 10n 40u 0` after each reset), because Newton's iterations from any start met the NaN there; above 0 C the transient operating point met it instead, so the ordinary one is kept. With these, both benches converged at tt, slow_cold, fast_hot and slow_hot.
 
 At the fs crossing at 85 C (`make crossings`) the auto-zero state of the stability bench met the NaN again in Newton's first iteration, and every stepping after it failed, while its transfer and hold states converged. The stability bench now takes the auto-zero point from the same 40 us transient at every temperature. In auto-zero every node has a DC path, so the transient settles to the DC point: at tt the auto-zero margins moved by at most 0.02 deg from those of the ordinary point (66.92 against 66.93 deg), and at fs and 85 C the bench now converges in every state.
+
+The CI run that followed showed the other side: at fast_hot the transient operating point of the auto-zero state stopped with "Transient op failed, timestep too small" after the same NaN, so every stability row at fast_hot gave no value, while the ordinary operating point converged there. Scratch runs of the auto-zero state alone at the six corners at or above 27 C that the sign-off and the crossings use (tt, fast_hot, slow_hot, fast_hot_low, fast_hot_slow_passives, fs_hot) showed that no choice of operating point converged at all six: the ordinary point failed at fs and 85 C, the transient point at fast_hot and fast_hot_slow_passives, and longer, slower-stepped or supply-ramped transients, gmin stepping before the transient, a larger gmin and dropping the npn nodesets failed at one or more of them. What converged at all six is the ordinary point with a nodeset of zero on the thermal node t of each of the eight npn13G2 of the pair. A nodeset holds its node through the first iterations only, so the temperature rise cannot run away while the rest of the loop settles, and is then released; the point found is the one that the ordinary point found where that converged (outp within 1 nV at fast_hot, fast_hot_low, slow_hot and tt).
+
+A bench cannot name these nodes: signoff writes a node xnpn.x0.t of a deck as xnpn.x0_t once the pair is extracted, as it would be for a device of a flat extraction, while the npn13G2 is a subcircuit of the kit and its node stays xnpn.x0.t. So the nodesets sit in the pair's simulated netlist itself: layout/active_devices.py, which already drops the shorted dummies, ends the subcircuit with a nodeset of zero on the thermal node of each device that it keeps (`--thermal t`). Every channel bench now starts the pair's thermal nodes there. The stability bench takes the transient point below 0 C only, as before the fs fix, and converged in every state at the three corners of sign-off and the seven crossings, every margin met (scratch runs of `signoff sim signoff/tempsense.toml stability` and `signoff sim crossings/crossings.toml stability` at each corner on this tree).
