@@ -177,7 +177,19 @@ The array places its 18 units and the reference in a 4 by 5 grid inside a ring o
 |---|---|---|---|
 | 30 | 0.108 C (sample 20) | 0.061 C | 0.065 C |
 
-These errors come from the units alone, on top of the channel's nominal error (section 2). The second part of the run, the whole channel under four of the same samples (nine reads at 27 C for the trim, three reads each at -40 and 85 C, the pointer rotating as in use), has not finished, and it stays in the pending list. Its first run stopped in the test transients at signoff's limit of 30 minutes a run. Two later runs, with looser simulator tolerances (design note "Run time of the channel benches"), stopped with "timestep too small" in the -40 C reads. The run with the channel benches' final settings was stopped before its end to leave the machine to the CI run. `mismatch/mismatch.py` now runs the nominal channel beside the samples, in folders of its own, since a sampled run does not include the nominal one.
+These errors come from the units alone, on top of the channel's nominal error (section 2).
+
+The second part runs the whole channel at tt under four of the same samples, with the kit's mismatch in every device (the units, the npn pair, the capacitors, the amplifier and the switches): nine reads at 27 C, whose mean trims the gain, and three reads each at -40 and 85 C, the pointer rotating as in use, beside the same two runs of the nominal channel. The table gives each sample's worst trimmed error over the six test reads, from the run of `make mismatch` on this tree (40 min wall on 8 cores, with `make crossings` running beside it for its first 20 min).
+
+| Sample | Array alone | Channel | Channel less nominal |
+|---|---|---|---|
+| nominal | | +0.083 C | |
+| 1 | -0.038 C | +0.100 C | +0.017 C |
+| 2 | -0.052 C | +0.127 C | +0.044 C |
+| 3 | +0.034 C | -0.130 C | -0.213 C |
+| 4 | -0.057 C | +0.085 C | +0.002 C |
+
+Every sampled channel stays within 0.13 C of the true temperature after the trim, against the specification's 1.0 C. The last column, each sample's worst less the nominal channel's worst, is what the run prints, and it reaches -0.213 C at sample 3 only because the two worsts lie at different reads: sample 3 is worst at a -40 C read (-0.130 C), the nominal channel at 85 C (+0.083 C). Read by read, from the same run's read files through mismatch/mismatch.py's own error function (a scratch script, not kept), the sampled channels lie within 0.070 C of the nominal channel (sample 3 at its first -40 C read, -0.130 against -0.060 C). The channel carries the mismatch of every device, the first part the units' alone, so the two parts need not agree; which device moves sample 3 was not run apart. The ninth trim read at 27 C spread from 64.68 to 65.88 mV over the four samples, before any trim, against 65.26 mV for the nominal channel.
 
 ## 9. Crossings
 
@@ -197,7 +209,7 @@ These errors come from the units alone, on top of the channel's nominal error (s
 | Level shifter, 5 pF | | delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA |
 | npn bench, worst error after trim with the design's V0 and C2 | | -0.075 C (bcs hbt) to 0.081 C (wcs hbt) |
 
-At fs_hot the first run of the stability bench found no operating point in auto-zero, and a transient operating point that mended it there failed at fast_hot in the CI run that followed (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"). The pair's simulated netlist now starts the thermal node of each npn13G2 at no temperature rise by a nodeset, and the stability bench was run again at the three corners of sign-off and the seven crossings (`signoff sim signoff/tempsense.toml stability --corner C` and `signoff sim crossings/crossings.toml stability --corner C`, on this tree): it converged in every state and every margin is met. fs_hot gives 67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold, 75.3 deg for the common-mode loop and 75.2 and 90.4 deg for the follower and the buffer; the other crossings gave the same margins as in the table to 0.1 deg. The other benches of the table were run before the nodesets, by the run of `make crossings` named above.
+At fs_hot the first run of the stability bench found no operating point in auto-zero, and a transient operating point that mended it there failed at fast_hot in the CI run that followed (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"). The pair's simulated netlist now starts the thermal node of each npn13G2 at no temperature rise by a nodeset, and `make crossings` was run again on this tree: every bench met every row at all seven crossings, and the table above is from that run. At fs_hot the stability bench gives 67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold, 75.3 deg for the common-mode loop and 75.2 and 90.4 deg for the follower and the buffer.
 
 ## 10. Runs outside CI
 
@@ -247,4 +259,4 @@ The per-bench figures are wall times of each run from the modification times of 
 
 ## 13. Open items
 
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The second part of the mismatch run (the whole channel under mismatch) has not finished (section 8). The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet.
