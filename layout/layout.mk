@@ -24,11 +24,7 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 
 # The channel simulates the extracted pair without its 16 shorted dummies: a
 # dummy with every terminal on vss leaves the npn13G2 model's inner nodes
-# singular, and the loop benches' operating points fail on it. A nodeset of
-# zero on the thermal node t of each kept device holds its temperature rise
-# through the first iterations of an operating point, where the self-heating
-# otherwise runs away to NaN at 85 C (design note "Operating point of the loop
-# benches").
+# singular, and the loop benches' operating points fail on it.
 build/extracted/npn_pair_active.spice: build/gds/npn_pair.gds layout/active_devices.py
 	$(SIGNOFF) extract signoff/npn_pair.toml npn_pair
-	python3 layout/active_devices.py --thermal t build/extracted/npn_pair.spice $@
+	python3 layout/active_devices.py build/extracted/npn_pair.spice $@

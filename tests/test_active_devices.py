@@ -25,19 +25,6 @@ def test_drops_only_shorted_devices():
     assert lines[1].startswith(".subckt npn_pair")
 
 
-def test_thermal_nodes_of_kept_devices_start_at_zero():
-    text, dropped = active_devices.active(CASE.read_text(), "npn13g2", 4, "t")
-    lines = text.splitlines()
-    nodesets = [line for line in lines if line.startswith(".nodeset")]
-    assert nodesets == [".nodeset v(x0.t)=0 v(x1.t)=0 v(x3.t)=0"]
-    assert lines[lines.index(nodesets[0]) + 1].startswith(".ends")
-
-
-def test_no_nodeset_without_thermal_node():
-    text, _ = active_devices.active(CASE.read_text(), "npn13g2", 4)
-    assert ".nodeset" not in text
-
-
 def test_other_models_are_kept():
     text, dropped = active_devices.active(CASE.read_text(), "sg13_hv_pmos", 4)
     assert dropped == 0

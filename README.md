@@ -179,7 +179,7 @@ The array places its 18 units and the reference in a 4 by 5 grid inside a ring o
 
 These errors come from the units alone, on top of the channel's nominal error (section 2).
 
-The second part runs the whole channel at tt under four of the same samples, with the kit's mismatch in every device (the units, the npn pair, the capacitors, the amplifier and the switches): nine reads at 27 C, whose mean trims the gain, and three reads each at -40 and 85 C, the pointer rotating as in use, beside the same two runs of the nominal channel. The table gives each sample's worst trimmed error over the six test reads, from the run of `make mismatch` on this tree (40 min wall on 8 cores, with `make crossings` running beside it for its first 20 min).
+The second part runs the whole channel at tt under four of the same samples, with the kit's mismatch in every device (the units, the npn pair, the capacitors, the amplifier and the switches): nine reads at 27 C, whose mean trims the gain, and three reads each at -40 and 85 C, the pointer rotating as in use, beside the same two runs of the nominal channel. The table gives each sample's worst trimmed error over the six test reads, from the run of `make mismatch` on commit 32e3808 (40 min wall on 8 cores, with `make crossings` running beside it for its first 20 min). That commit's npn pair netlist carried the thermal nodesets of section 9, which change only the path to the first operating point; its nominal channel's worst error, +0.083 C, is the transfer bench's figure at tt without them (section 2).
 
 | Sample | Array alone | Channel | Channel less nominal |
 |---|---|---|---|
@@ -193,7 +193,7 @@ Every sampled channel stays within 0.13 C of the true temperature after the trim
 
 ## 9. Crossings
 
-`make crossings` runs the shortest bench of each block (caps, level_shifter, supply_detector, npn, startup, stability) at seven corners beyond the three of sign-off: slow_hot (ss, 3.0 V, 85 C), fast_cold (ff, 3.6 V, -40 C), fast_hot_low (ff, 3.0 V, 85 C), slow transistors with fast passives at -40 C, fast transistors with slow passives at 85 C, sf at -40 C and fs at 85 C. The table gives the range over the seven corners, from the run of `make crossings` on this tree, with the drawn array and npn pair extracted and every other block from its schematic.
+`make crossings` runs the shortest bench of each block (caps, level_shifter, supply_detector, npn, startup, stability) at seven corners beyond the three of sign-off: slow_hot (ss, 3.0 V, 85 C), fast_cold (ff, 3.6 V, -40 C), fast_hot_low (ff, 3.0 V, 85 C), slow transistors with fast passives at -40 C, fast transistors with slow passives at 85 C, sf at -40 C and fs at 85 C. The table gives the range over the seven corners, from the run of `make crossings` on commit 32e3808 (with the thermal nodesets described below), with the drawn array and npn pair extracted and every other block from its schematic.
 
 | Row | Limit | Range over the crossings |
 |---|---|---|
@@ -209,7 +209,7 @@ Every sampled channel stays within 0.13 C of the true temperature after the trim
 | Level shifter, 5 pF | | delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA |
 | npn bench, worst error after trim with the design's V0 and C2 | | -0.075 C (bcs hbt) to 0.081 C (wcs hbt) |
 
-At fs_hot the first run of the stability bench found no operating point in auto-zero, and a transient operating point that mended it there failed at fast_hot in the CI run that followed (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"). The pair's simulated netlist now starts the thermal node of each npn13G2 at no temperature rise by a nodeset, and `make crossings` was run again on this tree: every bench met every row at all seven crossings, and the table above is from that run. At fs_hot the stability bench gives 67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold, 75.3 deg for the common-mode loop and 75.2 and 90.4 deg for the follower and the buffer.
+At the fs_hot crossing the stability bench finds no operating point in auto-zero (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"), and that case stands in the pending list. Two mends were run and neither is kept. A transient operating point for auto-zero at every temperature converged at fs_hot (67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold) but failed at fast_hot in the CI run that followed. Nodesets of zero on the npn13G2 thermal nodes, which signoff's renaming of extracted nodes lets only the pair's own netlist carry, converged at every corner, and the table above is from the run of `make crossings` made with them (every row met); the earlier run without them gave the same ranges. In the CI run that followed they made the supply bench stop at fast_hot, so they were taken out again.
 
 ## 10. Runs outside CI
 

@@ -16,4 +16,6 @@ At the fs crossing at 85 C (`make crossings`) the auto-zero state of the stabili
 
 The CI run that followed showed the other side: at fast_hot the transient operating point of the auto-zero state stopped with "Transient op failed, timestep too small" after the same NaN, so every stability row at fast_hot gave no value, while the ordinary operating point converged there. Scratch runs of the auto-zero state alone at the six corners at or above 27 C that the sign-off and the crossings use (tt, fast_hot, slow_hot, fast_hot_low, fast_hot_slow_passives, fs_hot) showed that no choice of operating point converged at all six: the ordinary point failed at fs and 85 C, the transient point at fast_hot and fast_hot_slow_passives, and longer, slower-stepped or supply-ramped transients, gmin stepping before the transient, a larger gmin and dropping the npn nodesets failed at one or more of them. What converged at all six is the ordinary point with a nodeset of zero on the thermal node t of each of the eight npn13G2 of the pair. A nodeset holds its node through the first iterations only, so the temperature rise cannot run away while the rest of the loop settles, and is then released; the point found is the one that the ordinary point found where that converged (outp within 1 nV at fast_hot, fast_hot_low, slow_hot and tt).
 
-A bench cannot name these nodes: signoff writes a node xnpn.x0.t of a deck as xnpn.x0_t once the pair is extracted, as it would be for a device of a flat extraction, while the npn13G2 is a subcircuit of the kit and its node stays xnpn.x0.t. So the nodesets sit in the pair's simulated netlist itself: layout/active_devices.py, which already drops the shorted dummies, ends the subcircuit with a nodeset of zero on the thermal node of each device that it keeps (`--thermal t`). Every channel bench now starts the pair's thermal nodes there. The stability bench takes the transient point below 0 C only, as before the fs fix, and converged in every state at the three corners of sign-off and the seven crossings, every margin met (scratch runs of `signoff sim signoff/tempsense.toml stability` and `signoff sim crossings/crossings.toml stability` at each corner on this tree).
+A bench cannot name these nodes: signoff writes a node xnpn.x0.t of a deck as xnpn.x0_t once the pair is extracted, as it would be for a device of a flat extraction, while the npn13G2 is a subcircuit of the kit and its node stays xnpn.x0.t. The nodesets were therefore put in the pair's simulated netlist (layout/active_devices.py ended the subcircuit with them), so that every channel bench started the pair's thermal nodes at zero. The stability bench with them converged in every state at the three corners of sign-off and the seven crossings, every margin met (67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold at fs_hot), and `make crossings` met every row with them. The CI run on that tree then failed the supply bench at fast_hot: its transient stopped with the same NaN and 'timestep too small' at 1.03 us, in the power-down with vdd_logic absent, where the npn13G2 carries no current. Its operating point at vdd = 0 differed from the one without nodesets only in values below 1e-18 V, and scratch runs of the same deck stopped at 38.15 us, the dip that forces power-down during transfer 1, under KLU, a smaller gmin or the trapezoidal method, while the deck without the nodesets ran to its end. The transient at zero npn current is that sensitive to its start, so the nodesets were taken out of the pair's netlist again.
+
+What stands: the stability bench takes the transient point below 0 C and the ordinary point above, which converges at the three corners of sign-off and at six of the seven crossings. At the fs_hot crossing the auto-zero state finds no operating point, and that case stays in the pending list, with the runs above as the smallest check that stands in: with nodesets that only the stability bench saw, which signoff's renaming does not let a bench write, it would converge there.
