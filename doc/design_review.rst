@@ -56,8 +56,9 @@ Figures of the runs are given in the datasheet, with the run that made each.
      - erodes margin on parts
      - Units of about 800 um2 of gate (sigma(I)/I near 0.07 %), gain trimmed
        on the mean of one pointer cycle.
-     - make mismatch: the array alone under 30 samples ran; the whole
-       channel under four of them has not finished and is listed as pending
+     - make mismatch: the array alone under 30 samples (worst 0.108 C) and
+       the whole channel under four of them (worst -0.130 C) after the
+       nine-read trim
    * - DR-5
      - 85 C. A readout zero fitted from nf(T) alone ignores the reverse Early
        effect, re and self-heating, and leaves about 1 C.

@@ -52,7 +52,7 @@ The tables below give every row of the specification, and the rows that the proj
 | Phase margin, transfer | 55 deg | 114.1 | 112.5 | 114.0 | stability |
 | Phase margin, common-mode loop | 50 deg | 74.6 | 74.8 | 74.3 | stability |
 | Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup |
-| Noise per conversion, estimate from .noise | 0.05 C rms | 0.101 C | 0.087 C | 0.114 C | noise, upper bound, unmet (stretch) |
+| Noise per conversion, estimate from .noise, taken across both sides | 0.05 C rms | 0.081 C | 0.068 C | 0.092 C | noise, unmet (stretch) |
 | Sequencer testbench failures | 0 | 0 | | | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
 | Model agreement, model sweep | 0.2 C, 1.0 C | | | | not built |
@@ -66,7 +66,7 @@ The rows below are held by `signoff/tempsense.toml` as the project's own, from t
 | Phase margin in hold with the ADC load (R2-2) | 55 deg | 80.5 | 80.7 | 80.0 | stability |
 | Phase margin, vcm follower | 55 deg | 75.1 | 76.5 | 73.5 | stability |
 | Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability |
-| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.014 nA | 0.056 nA | 0.003 nA | wakeup |
+| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.014 nA | 0.057 nA | 0.003 nA | wakeup |
 | Output at valid against its settled value (DR-8) | 0.25 C | 0.000 C | 0.000 C | 0.000 C | wakeup |
 | Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -45 mV | -35 mV | -56 mV | wakeup |
 | CIN/CF, both sides (R3-1) | 5 within 0.1 % | 5.000 | 5.000 | 5.000 | caps |
@@ -245,18 +245,18 @@ The channel decks co-simulate the sequencer through ngspice's d_cosim with its V
 
 ## 12. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time` around `bash .ci/run` on a clean clone of this tree with an empty HOME and nothing else running.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit e60e2f1 with an empty HOME and nothing else running. That run ended green: array and npn_pair SIGNOFF PASS, tempsense SIGNOFF OPEN with the pending list, and the figures of section 2 are from it.
 
 | Run | Wall | CPU |
 |---|---|---|
-| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 46.4 min | 244.6 min |
-| offset bench, 31 reads of 32 us (median 3.0 min each) | | 91 min |
-| transfer bench, three reads at each corner | | 54 min |
-| wakeup bench, 78 us at each corner (28 min at slow_cold) | | 44 min |
-| powerdown, adc_load, supply, stability and the rest | | 55 min |
+| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 21.95 min | 128.9 min |
+| offset bench, 30 mismatch reads of 32 us (at most 2.3 min each) | | 63 min |
+| transfer bench, three reads at each corner | | 22 min |
+| wakeup bench, 78 us at each corner | | 15 min |
+| powerdown, supply, stability, noise, adc_load and the rest | | 32 min |
 
-The per-bench figures are wall times of each run from the modification times of its files, with eight runs side by side, so they add up to about the CPU time. The CPU time is above the 180 minutes that a 2-core machine can take inside the CI limit with margin: there the run would need about two hours. The offset bench's 30 mismatch reads take over a third of it, and the runs at -40 C are the slowest. This stands as an open item of the CI set-up.
+The per-bench figures are wall times of each run from the modification times of its files, with eight runs side by side, so they add up to about the CPU time (131 min against 128.9 min). The whole run stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes: there it would need about 65 minutes. The offset bench's 30 mismatch reads take half of it.
 
 ## 13. Open items
 
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The stability bench finds no operating point in auto-zero at the fs_hot crossing (section 9). The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet.
