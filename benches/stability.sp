@@ -27,8 +27,9 @@ foreach config 1 2 3
   * Below 0 C the operating point comes from a transient from zero alone,
   * since Newton's iterations there can leave the npn13G2's self-heating node
   * at NaN; reset clears the setting, so it follows every reset. At fs and
-  * 85 C, a crossing, the auto-zero point is not found either way (design
-  * note "Operating point of the loop benches").
+  * 85 C, a crossing, the ordinary auto-zero point is not found, and the
+  * transient one that is found there fails at fast_hot (design note
+  * "Operating point of the loop benches").
   if $temp lt 0
     optran 0 0 0 10n 40u 0
   end
