@@ -255,7 +255,7 @@ The following times were measured on the 8-core build machine, from `/usr/bin/ti
 | wakeup bench, 78 us at each corner | | 15 min |
 | powerdown, supply, stability, noise, adc_load and the rest | | 32 min |
 
-The per-bench figures are wall times of each run from the modification times of its files, with eight runs side by side, so they add up to about the CPU time (131 min against 128.9 min). A second run on a clean clone of commit 50ecde0, which changed only the README, the review record and the pending list, ended green with the same figures to the last digit in 24.25 min wall and 141.8 CPU min, so the CPU time varies by about 10 % from run to run. The whole run stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes: there it would need 65 to 71 minutes. The offset bench's 30 mismatch reads take half of it.
+The per-bench figures are wall times of each run from the modification times of its files, with eight runs side by side, so they add up to about the CPU time (131 min against 128.9 min). Two later runs on clean clones, of commit 50ecde0 (which changed only the README, the review record and the pending list) and of commit eb04bfa (which changed only a comment of the stability bench), ended green with the same figures in 24.25 min wall and 141.8 CPU min, and in 18.8 min wall and 104.7 CPU min. The CPU time thus varied from 105 to 142 min over three runs of the same simulations. Each stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes: there the run would need 53 to 71 minutes. The offset bench's 30 mismatch reads take half of it.
 
 ## 13. Open items
 
