@@ -8,25 +8,33 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all read v0 mismatch crossings logic test unit signoff pending clean
+.PHONY: all read v0 model-parameters mismatch crossings logic test unit signoff pending clean
 
 all: read
 
 include rtl/sequencer.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # ------------------------------------------------------------------------------
 # Reads
 # ------------------------------------------------------------------------------
 
-# one read at -40, 27 and 85 C on the typical corner
+# one read each at -40, 27 and 85 C on the typical corner, side by side,
+# beside the model's reads
 read: build/sequencer_vector.so layout
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --samples 0 -j $(JOBS) | tee build/read.log
-	@grep -h "^read_" build/signoff/tempsense.sim.transfer/spec/transfer/tt/post.log
+	mkdir -p build
+	$(PYTHON) benches/read.py | tee build/read.log
 
 # readout zero from the npn bench
 v0:
 	$(SIGNOFF) sim $(CONFIG) npn --corner tt --samples 0 -j 1
+
+# model parameters of the typical corner for the sequencer testbench
+MODEL_RUN := build/signoff/tempsense.sim.model/spec/model/tt
+model-parameters: build/sequencer_vector.so layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1
+	cp $(MODEL_RUN)/tempsense_parameters.svh model/tempsense_parameters.svh
 
 # array alone under 30 mismatch samples, then the channel under four of them
 # beside its nominal runs

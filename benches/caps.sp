@@ -80,6 +80,21 @@ echo "cin_over_cf = $&cin_over_cf"
 echo "coff_over_cf = $&coff_over_cf"
 echo "voff_v = $&voff_v"
 echo "cin_pf = $&cin_pf"
+
+* each capacitor, for the model
+let scale = 1e12/(2*pi*10e3)
+let cin_p_pf  = scale*cin_p
+let cin_n_pf  = scale*cin_n
+let cf_p_pf   = scale*cf_p
+let cf_n_pf   = scale*cf_n
+let coff_p_pf = scale*coff_p
+let coff_n_pf = scale*coff_n
+echo "cin_p_pf = $&cin_p_pf"
+echo "cin_n_pf = $&cin_n_pf"
+echo "cf_p_pf = $&cf_p_pf"
+echo "cf_n_pf = $&cf_n_pf"
+echo "coff_p_pf = $&coff_p_pf"
+echo "coff_n_pf = $&coff_n_pf"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# logic.py    sequencer testbenches in Icarus
+# logic.py    sequencer and model testbenches in Icarus
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -11,6 +11,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import readout
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "sequencer.sv"
 WRAPPER = ROOT / "rtl" / "sequencer_vector.sv"
@@ -18,7 +20,10 @@ TABLE = ROOT / "tests" / "sequencer_table.sv"
 RESET_BENCH = ROOT / "tests" / "sequencer_reset_tb.sv"
 CHECK_BENCH = ROOT / "tests" / "sequencer_tb.sv"
 WRAPPER_BENCH = ROOT / "tests" / "sequencer_vector_tb.sv"
+MODEL = ROOT / "model" / "tempsense_model.sv"
+MODEL_BENCH = ROOT / "tests" / "model_tb.sv"
 CHECK_TESTS = ("table", "pointer", "pulse", "abort", "illegal", "hold", "supply")
+MODEL_TESTS = ("table", "pointer", "readout", "pulse", "abort", "hold", "restart", "supply")
 
 
 class BenchError(Exception):
@@ -29,8 +34,10 @@ class BenchError(Exception):
 # Icarus
 # ------------------------------------------------------------------------------
 
-def compile_image(sources, image):
-    command = ["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in sources]
+def compile_image(sources, image, includes=()):
+    command = ["iverilog", "-g2012", "-o", str(image)]
+    command += [f"-I{folder}" for folder in includes]
+    command += [str(source) for source in sources]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError as error:
@@ -67,7 +74,7 @@ def read_count(text, name):
     return int(values[0])
 
 
-def read_failures(text, test):
+def read_failures(text, test, label=None):
     """Return the failures of one testbench run of the named test."""
     names = re.findall(r"^test = (\S+)\s*$", text or "", re.MULTILINE)
     if names != [test]:
@@ -79,7 +86,7 @@ def read_failures(text, test):
     if len(lines) != failures:
         raise BenchError(f"test {test} counts {failures} failures but prints {len(lines)}")
     for line in lines:
-        print(f"{test}: {line}", file=sys.stderr)
+        print(f"{label or test}: {line}", file=sys.stderr)
     return failures
 
 
@@ -104,12 +111,32 @@ def wrapper_failures(design, wrapper, workdir):
     return read_failures(run_image(image), "wrapper")
 
 
+# The model includes the fitted parameters of the corner found on the include
+# path, and the testbench takes the readout constants from readout.py.
+def model_image(design, workdir):
+    image = Path(workdir) / "model.vvp"
+    compile_image([TABLE, MODEL, MODEL_BENCH, design], image, includes=[MODEL.parent])
+    return image
+
+
+def model_run(image, test, constants=None):
+    if constants is None:
+        constants = [f"+v0={readout.V0!r}", f"+c2={readout.C2!r}"]
+    return run_image(image, [f"+test={test}"] + list(constants))
+
+
+def model_failures(design, workdir):
+    image = model_image(design, workdir)
+    return sum(read_failures(model_run(image, test), test, label=f"model {test}")
+               for test in MODEL_TESTS)
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sequencer testbenches in Icarus")
+    parser = argparse.ArgumentParser(description="Sequencer and model testbenches in Icarus")
     parser.add_argument("--design", type=Path, default=DESIGN)
     parser.add_argument("--wrapper", type=Path, default=WRAPPER)
     parser.add_argument("--reset-only", action="store_true")
@@ -126,7 +153,8 @@ def main(argv=None):
             failures = None
             if not options.reset_only:
                 failures = (check_failures(options.design, workdir)
-                            + wrapper_failures(options.design, options.wrapper, workdir))
+                            + wrapper_failures(options.design, options.wrapper, workdir)
+                            + model_failures(options.design, workdir))
         except BenchError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

@@ -32,7 +32,7 @@ module sequencer_tb;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0t ns: %s", $time, what);
+        $display("FAIL at %0.1f ns: %s", $realtime, what);
     endtask
 
     // -------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sequencer.py    sequencer testbenches and the logic bench
+# test_sequencer.py    sequencer and model testbenches, logic bench
 # ------------------------------------------------------------------------------
 
 import re
@@ -221,6 +221,111 @@ def test_wrapper_catches_swapped_inputs(first, second, tmp_path):
     wrapper = swapped_inputs(tmp_path, first, second)
     assert wrapper.read_text() != WRAPPER.read_text()
     assert logic.wrapper_failures(DESIGN, wrapper, tmp_path) > 0
+
+
+# ------------------------------------------------------------------------------
+# Sequencer in the model
+# ------------------------------------------------------------------------------
+
+def run_model(design, test, workdir, constants=None):
+    text = logic.model_run(logic.model_image(design, workdir), test, constants)
+    return logic.read_count(text, "failures"), logic.read_count(text, "checks"), text
+
+
+@pytest.mark.parametrize("test", logic.MODEL_TESTS)
+def test_model_passes(test, tmp_path):
+    failures, checks, text = run_model(DESIGN, test, tmp_path)
+    assert checks > 100, text
+    assert failures == 0, text
+
+
+def test_model_pointer_sequence(tmp_path):
+    _, _, text = run_model(DESIGN, "pointer", tmp_path)
+    assert "pointer sequence 0 4 8 12 16 2 6 10 14 0" in text
+
+
+def test_model_reads_cover_range(tmp_path):
+    _, _, text = run_model(DESIGN, "readout", tmp_path)
+    pattern = re.compile(r"read p +(\d+) at +(\S+) C: vout (\S+) V, reads +(\S+) C, error (\S+) C")
+    reads = [pattern.fullmatch(line) for line in text.splitlines() if line.startswith("read p")]
+    assert reads and all(reads), text
+    temps = {float(read[2]) for read in reads}
+    assert {-40.0, 27.0, 85.0} <= temps
+    assert len({int(read[1]) for read in reads}) == UNITS // 2
+    assert all(abs(float(read[5])) < 0.5 for read in reads)
+
+
+def test_model_abort_covers_phases(tmp_path):
+    _, _, text = run_model(DESIGN, "abort", tmp_path)
+    pattern = re.compile(r"abort in (.+) at cycle (\d+): pointer (\d+) -> (\d+)")
+    steps = [pattern.fullmatch(line) for line in text.splitlines() if line.startswith("abort in")]
+    assert len(steps) == 9 and all(steps), text
+    phases = {step[1] for step in steps}
+    assert {"power-up", "auto-zero", "sample 1", "transfer 1", "sample 2", "transfer 2", "hold"} <= phases
+    for step in steps:
+        cycle, before, after = int(step[2]), int(step[3]), int(step[4])
+        assert after == ((before + 4) % UNITS if cycle >= 112 else before), step[0]
+
+
+def test_model_hold_reads_stay_near_zero(tmp_path):
+    _, _, text = run_model(DESIGN, "hold", tmp_path)
+    outputs = [float(vout) for vout in re.findall(r"^read p +\d+ with hold: vout (\S+) V$", text, re.MULTILINE)]
+    assert len(outputs) == 2, text
+    assert all(abs(vout) < 1e-3 for vout in outputs)
+
+
+def test_model_catches_advance_cleared_by_enable(tmp_path):
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            advance",
+                               "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            advance"))
+    failures, _, text = run_model(design, "abort", tmp_path)
+    assert failures == 1, text
+
+
+def test_model_catches_valid_on_moving_output(tmp_path):
+    design = mutant(tmp_path, ("valid     <= next >= LAST;", "valid     <= next >= 7'd97;"))
+    failures, _, text = run_model(design, "readout", tmp_path)
+    assert failures > 0
+    assert "output moved" in text
+
+
+def test_model_catches_hold_ignored(tmp_path):
+    design = mutant(tmp_path, ("else if (hold_read || next < 7'd66)", "else if (next < 7'd66)"))
+    failures, _, text = run_model(design, "hold", tmp_path)
+    assert failures > 0
+    assert "after a read with hold" in text
+
+
+def test_model_catches_supply_ignored(tmp_path):
+    design = mutant(tmp_path, ("assign clear_n = rst_n & enable & supply_ok;",
+                               "assign clear_n = rst_n & enable;"))
+    failures, _, _ = run_model(design, "supply", tmp_path)
+    assert failures > 0
+
+
+def test_model_catches_restart_without_clear(tmp_path):
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n) begin\n            hold_read",
+                               "    always_ff @(posedge clk)\n        if (!clear_n) begin\n            hold_read"))
+    failures, _, _ = run_model(design, "restart", tmp_path)
+    assert failures > 0
+
+
+# Without the curvature term the read at -40 C is about 0.6 C high.
+def test_model_band_catches_missing_curvature(tmp_path):
+    failures, _, text = run_model(DESIGN, "readout", tmp_path, [f"+v0={logic.readout.V0!r}", "+c2=0"])
+    assert failures > 0
+    assert "read -39.3" in text
+
+
+def test_model_fails_without_readout_constants(tmp_path):
+    failures, _, text = run_model(DESIGN, "pulse", tmp_path, [])
+    assert failures > 0
+    assert "no readout constants" in text
+
+
+def test_bench_adds_model_failures(monkeypatch, capsys):
+    monkeypatch.setattr(logic, "model_failures", lambda design, workdir: 7)
+    assert logic.main([]) == 0
+    assert "failures = 7" in capsys.readouterr().out.splitlines()
 
 
 # ------------------------------------------------------------------------------
