@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all read v0 model-parameters mismatch crossings logic test unit signoff pending clean
+.PHONY: all read v0 model-parameters plots mismatch crossings logic test unit signoff pending clean
 
 all: read
 
@@ -35,6 +35,12 @@ MODEL_RUN := build/signoff/tempsense.sim.model/spec/model/tt
 model-parameters: build/sequencer_vector.so layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1
 	cp $(MODEL_RUN)/tempsense_parameters.svh model/tempsense_parameters.svh
+
+# datasheet curves from the last sign-off run and mismatch log
+PLOT_LABEL ?= sign-off run in build/
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/tempsense/spec --label "$(PLOT_LABEL)" \
+	  --mismatch build/mismatch.log --mismatch-label "$(PLOT_LABEL)"
 
 # array alone under 30 mismatch samples, then the channel under four of them
 # beside its nominal runs

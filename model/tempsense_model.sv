@@ -42,32 +42,30 @@ module tempsense_core_model (
     // npn pair
     // -------------------------------------------------------------------------
 
-    // ideality n(T) of each side, a polynomial in T - 27 C
-    function automatic real ideality(input int side, input real t);
+    // c0 + c1 dt + c2 dt^2 + c3 dt^3 with dt = T - 27 C
+    function automatic real cubic(input real c0, input real c1, input real c2, input real c3, input real t);
         real dt;
         dt = t - TNOM;
-        return NPN_IDEALITY[side][0] + NPN_IDEALITY[side][1] * dt + NPN_IDEALITY[side][2] * dt * dt
-             + NPN_IDEALITY[side][3] * dt * dt * dt;
+        return c0 + dt * (c1 + dt * (c2 + dt * c3));
     endfunction
 
     function automatic real thermal_voltage(input real t);
         return BOLTZMANN * (t + KELVIN) / CHARGE;
     endfunction
 
-    // Vbe at the low current of the npn bench, a polynomial in T - 27 C
-    function automatic real vbe_reference(input real t);
-        real dt;
-        dt = t - TNOM;
-        return NPN_VBE_LOW[0] + NPN_VBE_LOW[1] * dt + NPN_VBE_LOW[2] * dt * dt
-             + NPN_VBE_LOW[3] * dt * dt * dt;
+    // ideality n(T) and series resistance re(T) of each side
+    function automatic real ideality(input int side, input real t);
+        return cubic(NPN_IDEALITY[side][0], NPN_IDEALITY[side][1], NPN_IDEALITY[side][2], NPN_IDEALITY[side][3], t);
     endfunction
 
-    // series resistance, a polynomial in T - 27 C
     function automatic real resistance(input int side, input real t);
-        real dt;
-        dt = t - TNOM;
-        return NPN_RESISTANCE[side][0] + NPN_RESISTANCE[side][1] * dt + NPN_RESISTANCE[side][2] * dt * dt
-             + NPN_RESISTANCE[side][3] * dt * dt * dt;
+        return cubic(NPN_RESISTANCE[side][0], NPN_RESISTANCE[side][1], NPN_RESISTANCE[side][2],
+                     NPN_RESISTANCE[side][3], t);
+    endfunction
+
+    // Vbe at the low current of the npn bench
+    function automatic real vbe_reference(input real t);
+        return cubic(NPN_VBE_LOW[0], NPN_VBE_LOW[1], NPN_VBE_LOW[2], NPN_VBE_LOW[3], t);
     endfunction
 
     // Vbe = Vbe(I_low) + n(T) (kT/q) ln(I / I_low) + re(T) (I - I_low)

@@ -2,7 +2,7 @@
 
 hacdietempsense is a duty-cycled die-temperature sensor channel for a low-power radio transceiver on IHP SG13G2. Between bursts, firmware enables it, the channel runs one read of about 30 us, and the radio's ADC samples a differential output voltage from which the die temperature follows after one PTAT gain trim at 27 C. Two diode-connected npn13G2 groups are switched in opposite phase between 2 and 34 uA (17:1) by an 18-unit PMOS current array whose low unit rotates every sample and every read. A chopped, fully differential switched-capacitor integrator (CIN = 5 CF, built from equal 0.4 pF units) sums four dVbe steps, and offset-subtraction capacitors centre the output. A SystemVerilog sequencer at 4 MHz drives power-up, auto-zero, chopping and rotation through level shifters from a 1.2 V logic supply, and a detector in the 3.3 V domain holds the channel in power-down while that supply is absent or low.
 
-The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). `make test` runs it on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, its last line is SIGNOFF OPEN at best.
+The datasheet is `doc/datasheet.rst`. The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). `make test` runs it on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, its last line is SIGNOFF OPEN at best.
 
 ## 1. Block diagram
 
@@ -35,7 +35,7 @@ The channel is built from seven leaf blocks, one SPICE file each under `circuits
 
 ## 2. Results
 
-The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array and npn pair as extracted from their layouts, every other block from its schematic (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 12, which also leaves its table in `build/signoff/tempsense/spec/table.md`.
+The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array and npn pair as extracted from their layouts, every other block from its schematic (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 13, which also leaves its table in `build/signoff/tempsense/spec/table.md`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -53,10 +53,12 @@ The tables below give every row of the specification, and the rows that the proj
 | Phase margin, common-mode loop | 50 deg | 74.6 | 74.8 | 74.3 | stability |
 | Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup |
 | Noise per conversion, estimate from .noise, taken across both sides | 0.05 C rms | 0.081 C | 0.068 C | 0.092 C | noise, unmet (stretch) |
-| Sequencer testbench failures | 0 | 0 | | | logic (Icarus) |
+| Sequencer testbench failures, alone and around the model | 0 | 0 | | | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
-| Model agreement, model sweep | 0.2 C, 1.0 C | | | | not built |
-| Sequencer flow slack, DRC, antennas | 0 | | | | not built |
+| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | 0.043 C | 0.059 C | 0.056 C | model (model and transistors) |
+| Model error after 27 C trim, 1 C steps | 1.0 C | 0.124 C | 0.098 C | 0.159 C | model (model) |
+| Sequencer slack, slow and fast Liberty corners, 5 % derate | 0 ns | 0.546 ns, 0.193 ns | | | flow (routed) |
+| Sequencer routing and antenna violations | 0 | 0, 0 | | | flow (routed) |
 
 The rows below are held by `signoff/tempsense.toml` as the project's own, from the design review record.
 
@@ -148,13 +150,13 @@ Each side of the pair is four separate npn13G2 devices (Nx = 1) in parallel. The
 | V0 - Voff and C2 fitted at this corner | 71.0 mV, -1.644e-4 /K | 69.3 mV, -1.651e-4 /K | 72.7 mV, -1.637e-4 /K |
 | Worst error after trim with the design's V0 and C2 | 0.004 C | 0.081 C | -0.075 C |
 
-The curvature comes from the model's nf(T), which the hbt corners do not move, so the tt constants hold at the other corners. The slope row stays unmet (section 12).
+The curvature comes from the model's nf(T), which the hbt corners do not move, so the tt constants hold at the other corners. The slope row stays unmet (section 13).
 
 ## 7. Layout
 
 The current array and the npn pair are drawn by one KLayout script each (`layout/array.py`, `layout/npn_pair.py`, `make layout`) from the kit's pmosHV, nmosHV and rppd PCells and the npn13G2 cell of sg13g2_pr.gds, into `build/gds/`. Each has a configuration of kind analog with one row on the block alone, and each passes DRC, LVS and its row at the three corners (`signoff run signoff/array.toml`, `signoff run signoff/npn_pair.toml`).
 
-The table below gives the figures of the `signoff run` of each configuration in the CI run of section 12.
+The table below gives the figures of the `signoff run` of each configuration in the CI run of section 13.
 
 | Block | Size | Area | DRC | LVS | Block row | Worst, at corner |
 |---|---|---|---|---|---|---|
@@ -177,7 +179,7 @@ The array places its 18 units and the reference in a 4 by 5 grid inside a ring o
 |---|---|---|---|
 | 30 | 0.108 C (sample 20) | 0.061 C | 0.065 C |
 
-These errors come from the units alone, on top of the channel's nominal error (section 2).
+These errors come from the units alone, on top of the channel's nominal error (section 2). A run of `python3 mismatch/mismatch.py --channels 0` on the array of commit 1646aff gave the same figures, and the datasheet plots each of its samples.
 
 The second part runs the whole channel at tt under four of the same samples, with the kit's mismatch in every device (the units, the npn pair, the capacitors, the amplifier and the switches): nine reads at 27 C, whose mean trims the gain, and three reads each at -40 and 85 C, the pointer rotating as in use, beside the same two runs of the nominal channel. The table gives each sample's worst trimmed error over the six test reads, from the run of `make mismatch` on commit 32e3808 (40 min wall on 8 cores, with `make crossings` running beside it for its first 20 min). That commit's npn pair netlist carried the thermal nodesets of section 9, which change only the path to the first operating point; its nominal channel's worst error, +0.083 C, is the transfer bench's figure at tt without them (section 2).
 
@@ -211,7 +213,15 @@ Every sampled channel stays within 0.13 C of the true temperature after the trim
 
 At the fs_hot crossing the stability bench finds no operating point in auto-zero (the npn13G2's self-heating NaN, design note "Operating point of the loop benches"), and that case stands in the pending list. Two mends were run and neither is kept. A transient operating point for auto-zero at every temperature converged at fs_hot (67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold) but failed at fast_hot in the CI run that followed. Nodesets of zero on the npn13G2 thermal nodes, which signoff's renaming of extracted nodes lets only the pair's own netlist carry, converged at every corner, and the table above is from the run of `make crossings` made with them (every row met); the earlier run without them gave the same ranges. In the CI run that followed they made the supply bench stop at fast_hot, so they were taken out again.
 
-## 10. Runs outside CI
+## 10. Model and sequencer flow
+
+`model/tempsense_model.sv` is a real-number SystemVerilog model of the channel with its ports, around the sequencer RTL itself. Each npn side sits at Vbe(I) = Vbe(Ilow) + n(T) (kT/q) ln(I/Ilow) + re(T) (I - Ilow), its current is the sum of the units steered to it, and each transfer adds CIN/CF times the step of its npn node and COFF/CF times the step of its reference plate, side by side. The amplifier is ideal, and the switches' charge injection is not carried (datasheet section 9).
+
+The model bench (`benches/model.py`) runs at each corner, through the sign-off header and netlist of that corner, the npn bench, the npn pair at 1.25 times its currents, the array on its bias block with each unit low in turn at -40, 27 and 85 C, the capacitor bench and the detector bench. `model/fit.py` fits every parameter from those runs and writes them as a SystemVerilog package, Icarus runs the model from reset at every 1 C step from -40 to 85 C, and the channel's three transistor reads run side by side. Its agreement row compares the temperatures read by model and transistors, each after its own 27 C gain trim, so the two agree at 27 C by construction; read through the transistors' trim gain, the outputs differ by -0.120, -0.067 and -0.192 C at tt, slow_cold and fast_hot, mostly switch charge injection (design note "Model against transistors, first cut"). `make model-parameters` copies the typical corner's package into `model/` for the sequencer testbench. The planted fault `tests/faults/cf_unit_pasted_twice.patch`, an eleventh CF unit on the n side, moves the model's trimmed error to about 2.9 C and fails the model sweep row.
+
+The sequencer's testbenches run in Icarus (`benches/logic.py`), alone against the cycle table and inside the model: every line of every read, the pointer over nine reads, valid only on a settled output that reads within 0.5 C after a 27 C trim, a 150 ns enable pulse, an abort in each phase, hold changed in the middle of a read, enable raised again during power-down and vdd_logic dips. `flow/run.sh` (`make flow`) takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell with CORNERS = slow fast, a 5 % derate (`set_timing_derate` in `flow/constraint.sdc`, at both corners) and SystemVerilog read by read_slang. The flow's final report session writes the worst setup and hold slack of each corner (`flow/corners.tcl`), and the bench checks the worse of the two against the flow's own metrics. Two choices of the constraints are the project's own: the asynchronous inputs (rst_n, enable, hold, supply_ok) are bounded at 25 ns with no hold check, since they are synchronised or clear the read, and every output must settle within 50 ns of the clock edge.
+
+## 11. Runs outside CI
 
 The following runs were made once while the blocks were designed, in plain ngspice decks outside the project's benches unless named, and their decks were not kept. The amplifier and the vcm source have not changed since. They are schematic figures.
 
@@ -226,37 +236,43 @@ The following runs were made once while the blocks were designed, in plain ngspi
 | CIN plate ramp at power-down, network and npn pair with ideal currents | ramp 0.18, 0.22 and 0.23 us, npn node above -28, -34 and -41 mV at slow_cold, tt and fast_hot |
 | npn bench at 0.5/8.5 uA and at 8/136 uA a side (slope attempts 2 and 3) | slope of 20 dVbe 5.238 to 5.251 mV/K at the three corners |
 
-## 11. Use
+## 12. Use
 
-Two commands do all the set-up on a fresh machine with the tools of the build image (ngspice 45, Icarus Verilog, Verilator, KLayout, Python 3 and `signoff`).
+Two commands do all the set-up on a fresh machine with the tools of the build image (ngspice 45, Icarus Verilog, Verilator, KLayout, Yosys with read_slang, OpenROAD with OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 and `signoff`).
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer library and the layouts, and runs one read at -40, 27 and 85 C on the typical corner, printing the temperatures read |
+| `make` | builds the sequencer library and the layouts, runs the model bench at the typical corner with its three channel reads at -40, 27 and 85 C side by side, shows which read is running, and prints the temperatures read by transistors and model |
 | `make test` | the project's own tests (pytest), then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make v0` | the npn bench at typical, which gives the readout constants |
 | `make layout` | the GDS of the array and the npn pair |
 | `make mismatch` | the array alone under 30 mismatch samples, then the channel under four of them (section 8) |
 | `make crossings` | the block benches at seven crossing corners (section 9) |
+| `make model-parameters` | the model bench at typical, whose parameter package goes into `model/` for the sequencer testbench |
+| `make flow` | the sequencer through the OpenROAD flow into `build/flow` |
+| `make plots` | the datasheet curves from the last sign-off run and mismatch log (needs matplotlib, `python3 -m pip install matplotlib`) |
 
 `.ci/run` installs what is missing, then calls `make test`.
 
 The channel decks co-simulate the sequencer through ngspice's d_cosim with its Verilator build (`rtl/sequencer_vector.sv` around `rtl/sequencer.sv`). Icarus's run-time library cannot start a second simulation in one ngspice process, so the decks that run several transients could not use it (design note "Co-simulated sequencer across several transients"). The sequencer's own testbenches, the testbench of the Verilator wrapper and the reset test run in Icarus, and the cosim bench checks the steering lines through the d_cosim instance itself.
 
-## 12. Run time
+## 13. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit e60e2f1 with an empty HOME and nothing else running. That run ended green: array and npn_pair SIGNOFF PASS, tempsense SIGNOFF OPEN with the pending list, and the figures of section 2 are from it.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit 1646aff with an empty HOME and nothing else running. That run ended green: array and npn_pair SIGNOFF PASS, tempsense SIGNOFF OPEN with the three rows of the pending list, and the figures of section 2 and of the datasheet are from it. Every figure that the earlier runs of commits e60e2f1, 50ecde0 and eb04bfa gave came out the same.
 
 | Run | Wall | CPU |
 |---|---|---|
-| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 21.95 min | 128.9 min |
-| offset bench, 30 mismatch reads of 32 us (at most 2.3 min each) | | 63 min |
-| transfer bench, three reads at each corner | | 22 min |
-| wakeup bench, 78 us at each corner | | 15 min |
-| powerdown, supply, stability, noise, adc_load and the rest | | 32 min |
+| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 29.26 min | 171.4 min |
+| offset bench, 30 mismatch reads of 32 us | | 57 min |
+| transfer bench, three reads at each corner | | 19 min |
+| wakeup bench, 78 us at each corner | | 18 min |
+| model bench, blocks and three reads side by side at each corner | | about 20 min (14 min of run time) |
+| planted fault in the model bench, at each corner | | about 20 min (7 min of run time) |
+| sequencer flow, two threads | | 4 min |
+| powerdown, supply, stability, noise, adc_load and the rest | | 41 min |
 
-The per-bench figures are wall times of each run from the modification times of its files, with eight runs side by side, so they add up to about the CPU time (131 min against 128.9 min). Two later runs on clean clones, of commit 50ecde0 (which changed only the README, the review record and the pending list) and of commit eb04bfa (which changed only a comment of the stability bench), ended green with the same figures in 24.25 min wall and 141.8 CPU min, and in 18.8 min wall and 104.7 CPU min. The CPU time thus varied from 105 to 142 min over three runs of the same simulations. Each stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes: there the run would need 53 to 71 minutes. The offset bench's 30 mismatch reads take half of it.
+The per-bench figures are wall times of each run from the modification times of its files. The model bench runs its three channel reads side by side, so its CPU time is about three times its run time. The earlier runs without the model and the flow took 105 to 142 CPU min, the spread coming from the same simulations. At 171.4 CPU min the whole run stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes, where it would need about 86 minutes, but with little margin: the model bench and its planted fault rerun the channel's three reads at every corner, and the offset bench's 30 mismatch reads take a third of the time.
 
-## 13. Open items
+## 14. Open items
 
-Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The stability bench finds no operating point in auto-zero at the fs_hot crossing (section 9). The real-number model, the sequencer's OpenROAD flow and the planted fault that moves a figure of the model are not built yet.
+Every row that is not met and every part of the specification that is not built stand in `signoff/pending`, which `make test` prints. The slope row (DR-1) is out of reach within the specification's 17:1, four samples and 5:1: three recorded attempts (design notes "Slope before trim", attempts 1 to 3) show the slope at 5.24 to 5.25 mV/K over a 16:1 range of current, set by the npn13G2 model's tnf, against 4.883 mV/K within 2 %. The noise estimate, now taken across both sides, still misses its stretch limit. The stability bench finds no operating point in auto-zero at the fs_hot crossing (section 9). Every part of the specification is built; a bandgap reference for vref and a trim register are later work.

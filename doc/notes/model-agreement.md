@@ -16,4 +16,4 @@ A transient of the channel read at 27 C, with the npn nodes saved, gave a dVbe o
 - A second npn deck runs the same 17:1 ratio at 1.25 times the current. The difference of the two dVbe sweeps gives re(T), and Vbe(I) = Vbe(Ilow) + n (kT/q) ln(I/Ilow) + re (I - Ilow).
 - The array deck holds the npn nodes with sources at 0.647 and 0.722 V, so no npn13G2 is in its operating point. The units' output conductance is small enough (-5e-5 /V) that the node voltages barely matter.
 
-With these, the model bench at tt, slow_cold and fast_hot gave 0.043, 0.059 and 0.056 C of agreement after each side's own 27 C trim, and 0.120, 0.067 and 0.192 C of difference through the transistors' trim gain.
+With these, the model bench in the CI run of commit 1646aff gave 0.043, 0.059 and 0.056 C of agreement after each side's own 27 C trim at tt, slow_cold and fast_hot, and -0.120, -0.067 and -0.192 C of difference through the transistors' trim gain.
