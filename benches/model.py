@@ -3,7 +3,6 @@
 # model.py    model fit, sweep and comparison with the transistors
 # ------------------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
@@ -106,9 +105,9 @@ def start(folder, text):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                            env=environment)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
 
 
 def finish(name, folder, process):
@@ -233,29 +232,36 @@ def main():
 
     # blocks and the three channel reads, side by side
     runs = []
-    for name, deck in BLOCKS.items():
-        runs.append((name, folder / name, start(folder / name, assemble(deck, header, netlist))))
-    for temp in READ_TEMPS:
-        read_folder = folder / f"read_{temp:g}"
-        text = assemble(CHANNEL, header, netlist, [("set read_temp = 27", f"set read_temp = {temp:g}")],
-                        stdcells=True)
-        runs.append((f"read at {temp:g} C", read_folder, start(read_folder, text)))
+    try:
+        for name, deck in BLOCKS.items():
+            runs.append((name, folder / name, start(folder / name, assemble(deck, header, netlist))))
+        for temp in READ_TEMPS:
+            read_folder = folder / f"read_{temp:g}"
+            text = assemble(CHANNEL, header, netlist, [("set read_temp = 27", f"set read_temp = {temp:g}")],
+                            stdcells=True)
+            runs.append((f"read at {temp:g} C", read_folder, start(read_folder, text)))
 
-    for name, run_folder, process in runs[:len(BLOCKS)]:
-        finish(name, run_folder, process)
-    npn, units, caps, trip = fit.fit({name: folder / name for name in BLOCKS}, BLOCKS)
-    source = (f"the block benches of the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
-              " (make model-parameters copies the typical one into model/)")
-    (folder / "tempsense_parameters.svh").write_text(fit.package(npn, units, caps, trip, source))
-    model = model_reads(folder, vdd, vdd_logic, *SWEEP)
+        for name, run_folder, process in runs[:len(BLOCKS)]:
+            finish(name, run_folder, process)
+        npn, units, caps, trip = fit.fit({name: folder / name for name in BLOCKS}, BLOCKS)
+        source = (f"the block benches of the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
+                  " (make model-parameters copies the typical one into model/)")
+        (folder / "tempsense_parameters.svh").write_text(fit.package(npn, units, caps, trip, source))
+        model = model_reads(folder, vdd, vdd_logic, *SWEEP)
 
-    for name, run_folder, process in runs[len(BLOCKS):]:
-        finish(name, run_folder, process)
+        for name, run_folder, process in runs[len(BLOCKS):]:
+            finish(name, run_folder, process)
+    finally:
+        # a failed block leaves no read running behind the bench
+        for _, _, process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     transistors = dict(channel_read(folder / f"read_{temp:g}" / "channel_read.txt", vdd_logic)
                        for temp in READ_TEMPS)
 
     values = {
-        "dvbe_27_mv": 1e3 * fit.polynomial(npn["ideality"][0], 0.0) * fit.thermal_voltage(27.0) * math.log(npn["ratio"]),
+        "dvbe_27_mv": 1e3 * fit.dvbe(npn, 0, fit.TNOM),
         "dvbe_fit_residual_uv": 1e6 * npn["dvbe_residual"],
         "unit_current_ua": 1e6 * sum(units["unit_current"]) / len(units["unit_current"]),
         "unit_spread_pct": 100 * (max(units["unit_current"]) - min(units["unit_current"]))

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 KELVIN = 273.15
@@ -63,6 +64,23 @@ def read_text(path):
 def read_rows(path):
     """The words of each non-empty line of a text file."""
     return [line.split() for line in read_text(path).splitlines() if line.strip()]
+
+
+def printed(path, names):
+    """Finite values printed as 'name = number' in a run log, each exactly once."""
+    text = read_text(path)
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BadInput(f"{path}: {name} printed {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BadInput(f"{path}: {name} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BadInput(f"{path}: {name} is not finite")
+    return values
 
 
 def report(compute):

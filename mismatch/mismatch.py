@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import re
 import statistics
 import subprocess
 import sys
@@ -63,21 +62,6 @@ def sample_folders(folder, samples):
             raise RunError(f"{path} is missing")
         found[sample] = path
     return found
-
-
-def printed(path, names):
-    """Values printed as 'name = number' in a run log, each exactly once."""
-    text = readout.read_text(path)
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise readout.BadInput(f"{path}: {name} printed {len(found)} times")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise readout.BadInput(f"{path}: {name} is not a number") from None
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -176,7 +160,7 @@ def main():
     folders = sample_folders(unit_folder, args.units)
     part_one = {}
     for sample, folder in folders.items():
-        values = printed(folder / "run.log", names)
+        values = readout.printed(folder / "run.log", names)
         low = [values[f"low_{unit}"] for unit in range(UNITS)]
         high = [values[f"high_{unit}"] for unit in range(UNITS)]
         part_one[sample] = worst(unit_errors(low, high))

@@ -62,28 +62,17 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + readout.KELVIN) / CHARGE
 
 
-def printed(path, name):
-    """The one value printed as 'name = number' in a log."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", readout.read_text(path), re.MULTILINE)
-    if len(found) != 1:
-        raise BadInput(f"{path}: {name} printed {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BadInput(f"{path}: {name} is not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise BadInput(f"{path}: {name} is not finite")
-    return value
-
-
 def deck_value(deck, pattern, name):
     """A number with an engineering suffix, taken from a line of a deck."""
     found = re.findall(pattern, readout.read_text(deck), re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise BadInput(f"{deck}: {name} found {len(found)} times")
     scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-    number, suffix = re.fullmatch(r"([-+0-9.eE]+)([munp]?)", found[0].strip()).groups()
-    return float(number) * scale[suffix.lower()]
+    match = re.fullmatch(r"([-+0-9.eE]+)([munpMUNP]?)", found[0].strip())
+    try:
+        return float(match.group(1)) * scale[match.group(2).lower()]
+    except (AttributeError, ValueError):
+        raise BadInput(f"{deck}: {name} is not a number: {found[0]!r}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +111,7 @@ def fit_npn(nominal, scaled):
     temps = nominal["temps"]
     offsets = [temp - TNOM for temp in temps]
     span = (scaled["high"] - scaled["low"]) - (nominal["high"] - nominal["low"])
-    ideality, resistance, residual = [], [], 0.0
+    ideality, resistance = [], []
     for side in (0, 1):
         re = [(b - a) / span for a, b in zip(nominal["dvbe"][side], scaled["dvbe"][side])]
         re_fit = polynomial_fit(offsets, re)
@@ -132,14 +121,22 @@ def fit_npn(nominal, scaled):
         n_fit = polynomial_fit(offsets, n)
         ideality.append(n_fit)
         resistance.append(re_fit)
-        for sweep in (nominal, scaled):
-            for x, temp, value in zip(offsets, temps, sweep["dvbe"][side]):
-                model = (polynomial(n_fit, x) * thermal_voltage(temp) * math.log(ratio)
-                         + polynomial(re_fit, x) * (sweep["high"] - sweep["low"]))
-                residual = max(residual, abs(model - value))
-    return {"ideality": ideality, "resistance": resistance,
-            "vbe_low": polynomial_fit(offsets, nominal["vbe_low"]),
-            "current_low": nominal["low"], "ratio": ratio, "dvbe_residual": residual}
+    result = {"ideality": ideality, "resistance": resistance,
+              "vbe_low": polynomial_fit(offsets, nominal["vbe_low"]),
+              "current_low": nominal["low"], "ratio": ratio}
+    result["dvbe_residual"] = max(abs(dvbe(result, side, temp, sweep["low"]) - value)
+                                  for side in (0, 1) for sweep in (nominal, scaled)
+                                  for temp, value in zip(temps, sweep["dvbe"][side]))
+    return result
+
+
+def dvbe(npn, side, temp, low=None):
+    """dVbe of one side at the fitted ratio from a low current (the npn
+    bench's by default): n (kT/q) ln(ratio) + re (ratio - 1) I_low."""
+    low = npn["current_low"] if low is None else low
+    offset = temp - TNOM
+    return (polynomial(npn["ideality"][side], offset) * thermal_voltage(temp) * math.log(npn["ratio"])
+            + polynomial(npn["resistance"][side], offset) * (npn["ratio"] - 1) * low)
 
 
 # ------------------------------------------------------------------------------
@@ -204,14 +201,15 @@ def fit_array(units):
 # ------------------------------------------------------------------------------
 
 def fit_caps(log):
-    values = {name: 1e-12 * printed(log, f"{name}_pf") for name in CAPACITORS}
+    found = readout.printed(log, [f"{name}_pf" for name in CAPACITORS])
+    values = {name: 1e-12 * found[f"{name}_pf"] for name in CAPACITORS}
     if min(values.values()) <= 0:
         raise BadInput(f"{log}: a capacitance is not positive")
     return values
 
 
 def fit_detector(log):
-    return printed(log, "trip_v")
+    return readout.printed(log, ["trip_v"])["trip_v"]
 
 
 # ------------------------------------------------------------------------------

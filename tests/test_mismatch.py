@@ -83,12 +83,12 @@ def test_channel_reads_refuse_garbled(tmp_path, line):
 def test_printed_values(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("low_0 = 2e-06\nhigh_0 = 3.4e-05\n")
-    assert mismatch.printed(log, ["low_0", "high_0"]) == {"low_0": 2e-6, "high_0": 3.4e-5}
+    assert readout.printed(log, ["low_0", "high_0"]) == {"low_0": 2e-6, "high_0": 3.4e-5}
     log.write_text("low_0 = 2e-06\n")
     with pytest.raises(readout.BadInput):
-        mismatch.printed(log, ["low_0", "high_0"])
+        readout.printed(log, ["low_0", "high_0"])
     with pytest.raises(readout.BadInput):
-        mismatch.printed(tmp_path / "absent.log", ["low_0"])
+        readout.printed(tmp_path / "absent.log", ["low_0"])
 
 
 def test_worst_keeps_sign_in_both_orders():

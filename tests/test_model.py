@@ -46,11 +46,20 @@ def test_npn_fit_separates_ideality_and_resistance():
         assert result["ideality"][side][0] == pytest.approx(1.02, rel=1e-6)
         assert result["resistance"][side][0] == pytest.approx(7.0, rel=1e-4)
     assert result["dvbe_residual"] < 1e-9
+    step = 1.02 * fit.thermal_voltage(27.0) * math.log(17) + 7.0 * 32e-6
+    assert fit.dvbe(result, 0, 27.0) == pytest.approx(step, rel=1e-7)
 
 
 def test_npn_fit_refuses_another_ratio():
     with pytest.raises(fit.BadInput):
         fit.fit_npn(sweep(1.02, 7.0, 2e-6, 34e-6), sweep(1.02, 7.0, 2.5e-6, 40e-6))
+
+
+def test_npn_sweep_refuses_a_garbled_current(tmp_path):
+    deck = tmp_path / "npn.sp"
+    deck.write_text("title\n.param ilow  = {2u}\n.param ihigh = 34u\n")
+    with pytest.raises(fit.BadInput):
+        fit.npn_sweep(tmp_path / "npn_sweep.txt", deck)
 
 
 def test_npn_sweep_reads_the_deck_currents(tmp_path):

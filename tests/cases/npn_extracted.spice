@@ -1,4 +1,4 @@
-* npn_pair, extracted by Magic
+* npn_pair in the form of a Magic extraction, written for the test
 .subckt npn_pair q1 q2 vss
 X0 q2 q2 vss vss npn13g2 nx=1
 X1 q1 q1 vss vss npn13g2 nx=1
