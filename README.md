@@ -271,9 +271,9 @@ The following times were measured on the 8-core build machine, from `/usr/bin/ti
 | sequencer flow, two threads | | 4 min |
 | powerdown, supply, stability, noise, adc_load and the rest | | 41 min |
 
-A second run on a clean clone of commit b8d9d38, which added the datasheet and its curves and rewrote the model's three cubic functions as one, ended green with every figure the same in 26.79 min wall and 157.2 CPU min.
+A second run on a clean clone of commit b8d9d38, which added the datasheet and its curves and rewrote the model's three cubic functions as one, ended green with every figure the same in 26.79 min wall and 157.2 CPU min. A third, on commit f786798 (the model bench's dVbe figure, its clean-up of runs after a failed block, and one reader of printed values), ended green with every figure the same in 29.87 min wall and 178.5 CPU min.
 
-The per-bench figures are wall times of each run from the modification times of its files. The model bench runs its three channel reads side by side, so its CPU time is about three times its run time. The earlier runs without the model and the flow took 105 to 142 CPU min, the spread coming from the same simulations. At 157 to 171 CPU min the whole run stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes, where it would need about 79 to 86 minutes, but with little margin: the model bench and its planted fault rerun the channel's three reads at every corner, and the offset bench's 30 mismatch reads take a third of the time.
+The per-bench figures are wall times of each run from the modification times of its files. The model bench runs its three channel reads side by side, so its CPU time is about three times its run time. The earlier runs without the model and the flow took 105 to 142 CPU min, the spread coming from the same simulations. At 157 to 178.5 CPU min over three runs of the same simulations, the whole run stays under the 180 CPU minutes that a 2-core machine can take inside the CI limit of 120 minutes, where it would need about 79 to 90 minutes, but the last run left only 1.5 min of margin: the model bench and its planted fault rerun the channel's three reads at every corner, and the offset bench's 30 mismatch reads take a third of the time.
 
 ## 14. Open items
 
