@@ -15,6 +15,7 @@ all: read
 include rtl/sequencer.mk
 include layout/layout.mk
 include flow/flow.mk
+include characterisation/characterisation.mk
 
 # ------------------------------------------------------------------------------
 # Reads
@@ -26,9 +27,12 @@ read: build/sequencer_vector.so layout
 	mkdir -p build
 	$(PYTHON) benches/read.py | tee build/read.log
 
-# readout zero from the npn bench
+# readout constants from the npn and bandgap benches at typical
+V0_RUNS := build/signoff/tempsense.sim
 v0:
 	$(SIGNOFF) sim $(CONFIG) npn --corner tt --samples 0 -j 1
+	$(SIGNOFF) sim $(CONFIG) bandgap_trim --corner tt --samples 0 -j 1
+	$(PYTHON) benches/v0.py $(V0_RUNS).npn/spec/npn/tt/npn_sweep.txt $(V0_RUNS).bandgap_trim/spec/bandgap_trim/tt
 
 # model parameters of the typical corner for the sequencer testbench
 MODEL_RUN := build/signoff/tempsense.sim.model/spec/model/tt

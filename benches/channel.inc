@@ -12,17 +12,35 @@
 * deck drives vdd_logic (Vlogic) itself
 Vvdd   vdd       0 PWL(0 0 200n {vdd})
 
-* inputs through 1 kOhm, 2 ns edges (the deck drives enable_src and hold_src)
-Vref_src    vref_src    0 1.2
-Rref        vref_src    vref   1k
-Vclk_src    clk_src     0 PULSE(0 {vdd_logic} 50n 2n 2n 123n 250n)
-Rclk        clk_src     clk    1k
-Vrst_src    rst_src     0 PWL(0 0 300n 0 302n {vdd_logic})
-Rrst        rst_src     rst_n  1k
-Renable     enable_src  enable 1k
-Rhold       hold_src    hold   1k
+* inputs through 1 kOhm, 2 ns edges (the deck drives enable_src, hold_src,
+* ref_read_src and trim_write_src)
+Vclk_src        clk_src        0          PULSE(0 {vdd_logic} 50n 2n 2n 123n 250n)
+Rclk            clk_src        clk        1k
+Vrst_src        rst_src        0          PWL(0 0 300n 0 302n {vdd_logic})
+Rrst            rst_src        rst_n      1k
+Renable         enable_src     enable     1k
+Rhold           hold_src       hold       1k
+Rref_read       ref_read_src   ref_read   1k
 
-Xchan vdd 0 vdd_logic clk rst_n enable hold vref outp outn valid tempsense
+* trim code; each deck drives trim_write_src, and without a write after
+* rst_n or a vdd_logic dip valid never rises
+.param trim_code = 32
+Rtrim_write     trim_write_src trim_write 1k
+Vtrim0_src      trim0_src      0          {vdd_logic*(floor(trim_code/1)-2*floor(trim_code/2))}
+Vtrim1_src      trim1_src      0          {vdd_logic*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim2_src      trim2_src      0          {vdd_logic*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim3_src      trim3_src      0          {vdd_logic*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vtrim4_src      trim4_src      0          {vdd_logic*(floor(trim_code/16)-2*floor(trim_code/32))}
+Vtrim5_src      trim5_src      0          {vdd_logic*(floor(trim_code/32)-2*floor(trim_code/64))}
+Rtrim0          trim0_src      trim0      1k
+Rtrim1          trim1_src      trim1      1k
+Rtrim2          trim2_src      trim2      1k
+Rtrim3          trim3_src      trim3      1k
+Rtrim4          trim4_src      trim4      1k
+Rtrim5          trim5_src      trim5      1k
+
+Xchan vdd 0 vdd_logic clk rst_n enable hold ref_read trim_write trim0 trim1 trim2 trim3 trim4 trim5
++ outp outn valid tempsense
 
 * ADC sampling load, 2 pF a side
 XCLP outp 0 cap_cmim w=36.51u l=36.51u

@@ -22,8 +22,9 @@ CHECK_BENCH = ROOT / "tests" / "sequencer_tb.sv"
 WRAPPER_BENCH = ROOT / "tests" / "sequencer_vector_tb.sv"
 MODEL = ROOT / "model" / "tempsense_model.sv"
 MODEL_BENCH = ROOT / "tests" / "model_tb.sv"
-CHECK_TESTS = ("table", "pointer", "pulse", "abort", "illegal", "hold", "supply")
-MODEL_TESTS = ("table", "pointer", "readout", "pulse", "abort", "hold", "restart", "supply")
+CHECK_TESTS = ("table", "pointer", "pulse", "abort", "illegal", "hold", "supply", "trim", "written",
+               "reference")
+MODEL_TESTS = ("table", "pointer", "readout", "pulse", "abort", "hold", "restart", "supply", "reference")
 
 
 class BenchError(Exception):

@@ -13,10 +13,15 @@ TRANSFERS = 2
 PAIRS = ((1, 2), (1, 3), (1, 4), (2, 3), (2, 4), (3, 4))
 # weights of nodes 1 to 4 in the term (1 - 2) - (3 - 4)
 WEIGHTS = {1: 1, 2: -1, 3: -1, 4: 1}
+SINGLES = ("dvbe", "transfer", "hold", "vref")
+# gain from vref to the output: four COFF transfers of one sign in a
+# temperature read, one step of each side in a reference read
+REFERENCE_GAIN = 2 * readout.COFF_UNITS / readout.CF_UNITS
 
 
 def parse(text):
-    """The bench's lines: dvbe, the six pair totals of autozero and sample, transfer and hold."""
+    """The bench's lines: dvbe, the six pair totals of autozero and sample,
+    transfer, hold and the bandgap's vref."""
     values, pairs = {}, {"autozero": {}, "sample": {}}
     for line in text.splitlines():
         words = line.split()
@@ -28,13 +33,13 @@ def parse(text):
                 if pair not in PAIRS or pair in pairs[words[0]]:
                     raise readout.BadInput(f"'{line}' is not a new pair of nodes 1 to 4")
                 pairs[words[0]][pair] = float(words[3])
-            elif words[0] in ("dvbe", "transfer", "hold") and len(words) == 2 and words[0] not in values:
+            elif words[0] in SINGLES and len(words) == 2 and words[0] not in values:
                 values[words[0]] = float(words[1])
             else:
                 raise readout.BadInput(f"'{line}' is not a line of the noise bench")
         except ValueError:
             raise readout.BadInput(f"'{line}' does not end in a number") from None
-    for name in ("dvbe", "transfer", "hold"):
+    for name in SINGLES:
         if name not in values:
             raise readout.BadInput(f"{name} is missing")
     for state, found in pairs.items():
@@ -60,8 +65,9 @@ def across_sides(pairs):
 
 def figures(text, temp):
     values, pairs = parse(text)
-    dvbe, transfer_rms, hold_rms = values["dvbe"], values["transfer"], values["hold"]
-    if min(transfer_rms, hold_rms) <= 0 or not all(map(math.isfinite, (transfer_rms, hold_rms))):
+    dvbe, transfer_rms, hold_rms, vref_rms = values["dvbe"], values["transfer"], values["hold"], values["vref"]
+    totals = (transfer_rms, hold_rms, vref_rms)
+    if min(totals) <= 0 or not all(map(math.isfinite, totals)):
         raise readout.BadInput("a noise total is not a positive number")
     if not 0.02 < dvbe < 0.15:
         raise readout.BadInput(f"dVbe of {dvbe:g} V is not that of a 17:1 pair")
@@ -70,13 +76,20 @@ def figures(text, temp):
     # every transfer puts the noise sampled across both CINs onto the output
     # through CIN / CF, auto-zero leaves its own sample across both CFs, and
     # each transfer and the final hold add the output noise of their own state
-    variance = (TRANSFERS * (CIN_OVER_CF * sample_rms) ** 2 + autozero_rms ** 2
-                + TRANSFERS * transfer_rms ** 2 + hold_rms ** 2)
+    channel = (TRANSFERS * (CIN_OVER_CF * sample_rms) ** 2 + autozero_rms ** 2
+               + TRANSFERS * transfer_rms ** 2 + hold_rms ** 2)
+
+    # vref's noise is taken whole in every transfer, as if it were all slower
+    # than a read, which is the larger of the two ways it can add
+    variance = channel + (readout.OFFSET_GAIN * vref_rms) ** 2
+    reference = math.sqrt(channel + (REFERENCE_GAIN * vref_rms) ** 2)
     vout = 2 * 10 * dvbe - readout.VOFF
     kelvin_per_volt = readout.sensitivity(vout, temp)
     return {"rms_c": math.sqrt(variance) * kelvin_per_volt, "rms_out_uv": 1e6 * math.sqrt(variance),
             "sample_rms_uv": 1e6 * sample_rms, "transfer_rms_uv": 1e6 * transfer_rms, "hold_rms_uv": 1e6 * hold_rms,
-            "autozero_rms_uv": 1e6 * autozero_rms, "sample_one_side_uv": 1e6 * pairs["sample"][(1, 2)]}
+            "autozero_rms_uv": 1e6 * autozero_rms, "sample_one_side_uv": 1e6 * pairs["sample"][(1, 2)],
+            "vref_rms_uv": 1e6 * vref_rms, "vref_c": readout.OFFSET_GAIN * vref_rms * kelvin_per_volt,
+            "reference_rms_uv": 1e6 * reference, "reference_vref_rms_uv": 1e6 * reference / REFERENCE_GAIN}
 
 
 def main(path=None):

@@ -11,6 +11,11 @@ channel noise estimate from .noise in the sampling, auto-zero and transfer state
 * sides, such as that of vcm, cancels in the sum as it does in the channel.
 
 .include loop.inc
+.include ../circuits/bandgap.sp
+
+* bandgap beside the loop at mid-code, for the noise of vref alone; the loop's
+* own vref comes from its quiet source, so the term is counted once
+XBG vdd vss pwr pwr_b low low low low low high high high high high high low vref_bg bandgap
 
 .control
 shell rm -f noise_states.txt
@@ -81,6 +86,12 @@ noise v(xnet.cinn, q2) VREF dec 20 10k 10G
 echo sample 3 4 $&onoise_total >> noise_states.txt
 noise v(outp, outn) VREF dec 20 10k 10G
 echo hold $&onoise_total >> noise_states.txt
+
+* vref from 10 Hz, since its slow noise is not chopped and reaches every
+* transfer of a read alike
+alter vdd acmag=1
+noise v(vref_bg) VDD dec 20 10 10G
+echo vref $&onoise_total >> noise_states.txt
 .endc
 
 .end

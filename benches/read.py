@@ -11,15 +11,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tempsense.toml"
-RUN = ROOT / "build" / "signoff" / "tempsense.sim.model" / "spec" / "model" / "tt"
+RUN = ROOT / "build" / "signoff" / "tempsense.sim.transfer" / "spec" / "transfer" / "tt"
 TEMPS = ("-40", "27", "85")
 LABELS = {"-40": "m40", "27": "27", "85": "85"}
 POLL = 5.0
 
 
 def state(temp):
-    folder = RUN / f"read_{temp}"
-    if (folder / "channel_read.txt").is_file():
+    folder = RUN / f"read_{LABELS[temp]}"
+    if (folder / "transfer_read.txt").is_file():
         return "done"
     if (folder / "run.log").is_file():
         return "running"
@@ -32,7 +32,7 @@ def figure(text, name):
 
 
 def main():
-    command = ["signoff", "sim", CONFIG, "model", "--corner", "tt", "--samples", "0", "-j", "1"]
+    command = ["signoff", "sim", CONFIG, "transfer", "--corner", "tt", "--samples", "0", "-j", "1"]
     print("$", " ".join(command), flush=True)
     started = time.monotonic()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -58,7 +58,7 @@ def main():
     print(f"  {'die':>8} {'transistors':>12} {'model':>10}")
     for temp in TEMPS:
         label = LABELS[temp]
-        print(f"  {temp + ' C':>8} {figure(output, f'transistors_{label}_c') + ' C':>12} "
+        print(f"  {temp + ' C':>8} {figure(output, f'read_{label}_c') + ' C':>12} "
               f"{figure(output, f'model_{label}_c') + ' C':>10}")
     return 0
 

@@ -11,10 +11,11 @@ KELVIN = 273.15
 TRIM_C = 27.0
 
 # design constants of the offset subtraction
-COFF_UNITS = 3
-CF_UNITS = 10
-VREF = 1.2
-VOFF = 4 * COFF_UNITS / CF_UNITS * VREF
+COFF_UNITS  = 3
+CF_UNITS    = 10
+VREF        = 1.2
+OFFSET_GAIN = 4 * COFF_UNITS / CF_UNITS
+VOFF        = OFFSET_GAIN * VREF
 
 # Readout zero V0 = VOFF + V0_SHIFT and second-order term C2, fitted together
 # on the npn bench at tt (make v0 prints v0_shift_mv and c2_per_k). Both are
@@ -22,6 +23,17 @@ VOFF = 4 * COFF_UNITS / CF_UNITS * VREF
 V0_SHIFT = 71.0e-3
 C2       = -1.644e-4
 V0       = VOFF + V0_SHIFT
+
+# Paired with a reference read R = -2 (COFF/CF) Vref, Vout - 2 R is the npn
+# steps alone, read with V0 and C2 fitted on the npn bench alone (make v0
+# prints paired_v0_shift_mv and paired_c2_per_k)
+PAIRED_V0_SHIFT = 71.0e-3
+PAIRED_C2       = -1.644e-4
+PAIRED_V0       = VOFF + PAIRED_V0_SHIFT
+
+# Vref(T) - Vref(27 C) of the trimmed bandgap at tt, b1 dt + b2 dt^2 + b3 dt^3
+# with dt = T - 27 C, which V0 and C2 absorb (make v0 prints vref_bow)
+VREF_BOW = (0.0, 0.0, 0.0)
 
 
 class BadInput(Exception):
@@ -161,6 +173,17 @@ def errors(temps, vouts, v0, c2=0.0, t_trim=TRIM_C):
         raise BadInput(f"no read at the trim temperature {t_trim} C")
     g = gain(vouts[temps.index(t_trim)], v0, t_trim)
     return [read_temperature(vout, v0, g, c2) - temp for temp, vout in zip(temps, vouts)]
+
+
+def paired_output(vout, reference):
+    """A read paired with a reference read, as an output with the design's Voff."""
+    return vout - 2 * reference - VOFF
+
+
+def vref_bow(temp):
+    """The design's own Vref change from 27 C at temp."""
+    offset = temp - TRIM_C
+    return offset * (VREF_BOW[0] + offset * (VREF_BOW[1] + offset * VREF_BOW[2]))
 
 
 def worst(values):

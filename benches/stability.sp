@@ -18,6 +18,12 @@ let vbe_high = vbe_low + 0.075*($temp + 273.15)/300.15
 alterparam vbe_low = $&vbe_low
 alterparam vbe_high = $&vbe_high
 
+* The npn13G2's self-heating is turned off for the loop states (its rth
+* scales with selft). The pair heats by about 0.07 K, which has no bearing on
+* loop gain, and with it on the auto-zero point at fs, 3.0 V, 85 C (a
+* crossing) was not found.
+alterparam npn13g2 selft=0
+
 set names = ( autozero transfer hold )
 foreach config 1 2 3
 
@@ -25,11 +31,9 @@ foreach config 1 2 3
   reset
 
   * Below 0 C the operating point comes from a transient from zero alone,
-  * since Newton's iterations there can leave the npn13G2's self-heating node
-  * at NaN; reset clears the setting, so it follows every reset. At fs and
-  * 85 C, a crossing, the ordinary auto-zero point is not found, and the
-  * transient one that is found there fails at fast_hot (design note
-  * "Operating point of the loop benches").
+  * since Newton's iterations there can leave the npn13G2's inner nodes at
+  * NaN (design note "Operating point of the loop benches"); reset clears
+  * the setting, so it follows every reset.
   if $temp lt 0
     optran 0 0 0 10n 40u 0
   end

@@ -8,7 +8,7 @@ import sys
 import readout
 import waveform
 
-SIGNALS = ("vout", "ivdd", "iref", "logic", "valid")
+SIGNALS = ("vout", "ivdd", "logic", "valid")
 ABSENT = (4e-6, 8e-6)
 RAMP = (8e-6, 18e-6)
 SETTLE_WINDOW = 0.5e-6
@@ -25,13 +25,12 @@ def dips(times, logic, vdd_logic):
 
 
 def figures(rows, temp, vdd_logic):
-    times, vout, ivdd, iref, logic, valid = waveform.columns(rows, len(SIGNALS))
+    times, vout, ivdd, logic, valid = waveform.columns(rows, len(SIGNALS))
     if waveform.extreme(times, logic, *ABSENT, max) > 0.05:
         raise readout.BadInput("vdd_logic is not absent in its window")
 
     values = {
         "i_vdd_absent_ua": 1e6 * waveform.average(times, ivdd, *ABSENT),
-        "i_vref_absent_ua": 1e6 * waveform.average(times, iref, *ABSENT),
         "i_vdd_ramp_ua": 1e6 * waveform.average(times, ivdd, *RAMP),
         "i_vdd_ramp_peak_ua": 1e6 * waveform.extreme(times, ivdd, *RAMP, max),
     }

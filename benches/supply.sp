@@ -19,14 +19,21 @@ Vlogic vdd_logic 0 PWL(0 0 8u 0 18u {vdd_logic}
 * enable from 21 us
 Venable_src enable_src 0 PWL(0 0 21u 0 21.002u {vdd_logic})
 Vhold_src   hold_src   0 0
+Vref_read_src ref_read_src 0 0
+
+* Every dip clears the code-written flag, so the code is written again as
+* vdd_logic returns, over the clk edges before the restarted read takes the
+* flag; the first write follows the ramp.
+Vtrim_write_src trim_write_src 0 PWL(0 0 18.9u 0 18.902u {vdd_logic} 19.2u {vdd_logic} 19.202u 0
++ 39.1u 0 39.102u {vdd_logic} 39.6u {vdd_logic} 39.602u 0
++ 73.1u 0 73.102u {vdd_logic} 73.6u {vdd_logic} 73.602u 0)
 
 .control
-save outp outn valid vdd_logic i(Vvdd) i(Vref_src)
+save outp outn valid vdd_logic i(Vvdd)
 tran 50n 106u
 let vout = v(outp) - v(outn)
 let ivdd = -i(Vvdd)
-let iref = -i(Vref_src)
-wrdata supply_waves.txt vout ivdd iref v(vdd_logic) v(valid)
+wrdata supply_waves.txt vout ivdd v(vdd_logic) v(valid)
 .endc
 
 .end

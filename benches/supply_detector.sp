@@ -11,9 +11,10 @@ Rlogic logic logic_in 1k
 
 Xdut   vdd 0 logic_in good bad supply_ok supply_detector
 
-* 26 shifter gates and the route along the row, each line
-Xgood  good      0 cparasitic c=400f
-Xbad   bad       0 cparasitic c=600f
+* 32 shifter gates and the route along the row, each line (26 with 400 and
+* 600 fF before the six shifters of the trim code, scaled)
+Xgood  good      0 cparasitic c=490f
+Xbad   bad       0 cparasitic c=740f
 Xok    supply_ok 0 cparasitic c=20f
 
 .csparam vdd_half = {vdd/2}

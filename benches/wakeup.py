@@ -8,12 +8,13 @@ import sys
 import readout
 import waveform
 
-SIGNALS = ("vout", "ivdd", "enable", "valid", "q1", "q2", "vcm", "samp")
+SIGNALS = ("vout", "ivdd", "enable", "valid", "q1", "q2", "vcm", "samp", "vref")
 BAND_C = 0.25
 CIN = 20e-12
 EDGE_WINDOW = (100e-9, 10e-9)
 FINAL_WINDOW = 0.5e-6
 GUARD = 50e-9
+REFERENCE_GAIN = -2 * readout.COFF_UNITS / readout.CF_UNITS
 
 
 def figures(rows, temp, vdd, vdd_logic):
@@ -23,9 +24,11 @@ def figures(rows, temp, vdd, vdd_logic):
     falls = waveform.crossings(times, wave["enable"], vdd_logic / 2, rising=False)
     valids = waveform.crossings(times, wave["valid"], vdd_logic / 2, rising=True)
     sample_ends = waveform.crossings(times, wave["samp"], vdd / 2, rising=False)
-    if not rises or len(falls) != len(rises) or any(fall <= rise for rise, fall in zip(rises, falls)):
-        raise readout.BadInput("no complete read between an enable rise and fall")
+    if len(rises) != 2 or len(falls) != 2 or any(fall <= rise for rise, fall in zip(rises, falls)):
+        raise readout.BadInput("not two complete reads, each between an enable rise and fall")
 
+    # The second read is a reference read. Its output band is the first
+    # read's 0.25 C in volts.
     values = {"t_wake_us": 0.0, "t_valid_us": 0.0, "t_settle_us": 0.0, "valid_error_c": 0.0, "i_cin_vcm_na": 0.0}
     for read, (rise, fall) in enumerate(zip(rises, falls), 1):
         valid = [time for time in valids if rise < time < fall]
@@ -33,7 +36,13 @@ def figures(rows, temp, vdd, vdd_logic):
             raise readout.BadInput(f"read {read}: valid rose {len(valid)} times")
         end = fall - GUARD
         final = waveform.average(times, wave["vout"], end - FINAL_WINDOW, end)
-        kelvin_per_volt = readout.sensitivity(final, temp)
+        if read == 1:
+            kelvin_per_volt = readout.sensitivity(final, temp)
+        else:
+            vref = waveform.average(times, wave["vref"], end - FINAL_WINDOW, end)
+            values["reference_v"] = final
+            values["vref_v"] = vref
+            values["reference_error_uv"] = 1e6 * (final - REFERENCE_GAIN * vref)
         band = BAND_C / kelvin_per_volt
         settle = waveform.settled_after(times, wave["vout"], final, band, rise, end)
         at_valid = waveform.value_at(times, wave["vout"], valid[0])

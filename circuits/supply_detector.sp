@@ -31,7 +31,7 @@ XT3N  tn    ready vdd   vss sg13_hv_nmos w=0.3u l=2u   ng=1 ; feedback
 * small stage, then the two line drivers
 XIAP  early ready vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 XIAN  early ready vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XIBP  good  early vdd vdd sg13_hv_pmos w=4u   l=0.45u ng=1 ; 26 shifter gates and their route
+XIBP  good  early vdd vdd sg13_hv_pmos w=4u   l=0.45u ng=1 ; 32 shifter gates and their route
 XIBN  good  early vss vss sg13_hv_nmos w=2u   l=0.45u ng=1
 XICP  bad   good  vdd vdd sg13_hv_pmos w=4u   l=0.45u ng=1 ; same load
 XICN  bad   good  vss vss sg13_hv_nmos w=2u   l=0.45u ng=1

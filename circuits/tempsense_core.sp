@@ -9,9 +9,11 @@
 .include sc_network.sp
 .include level_shifter.sp
 .include supply_detector.sp
+.include bandgap.sp
 
-.subckt tempsense_core vdd vss vdd_logic vref outp outn supply_ok pwr az int samp xa xb chop off
+.subckt tempsense_core vdd vss vdd_logic outp outn supply_ok pwr az int samp xa xb chop off
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17
++ code0 code1 code2 code3 code4 code5
 
 * ------------------------------------------------------------------------------
 * Analog blocks
@@ -30,6 +32,9 @@ Xamp   vdd vss hv_pwr hv_pwr_b iamp vcm sump sumn outp outn hv_az hv_az_b hv_cho
 
 Xsc    vdd vss hv_pwr hv_pwr_b q1 q2 sump sumn outp outn vcm vref
 + hv_samp hv_samp_b hv_xa hv_xa_b hv_xb hv_xb_b hv_az hv_az_b hv_int hv_int_b hv_off hv_off_b sc_network
+
+Xbg    vdd vss hv_pwr hv_pwr_b hv_t0 hv_t1 hv_t2 hv_t3 hv_t4 hv_t5
++ hv_t0_b hv_t1_b hv_t2_b hv_t3_b hv_t4_b hv_t5_b vref bandgap
 
 * ------------------------------------------------------------------------------
 * Level shifters
@@ -66,6 +71,14 @@ XLs15   vdd vss vdd_logic s15   hv_s15   hv_s15_b good bad level_shifter
 XLs16   vdd vss vdd_logic s16   hv_s16   hv_s16_b good bad level_shifter
 XLs17   vdd vss vdd_logic s17   hv_s17   hv_s17_b good bad level_shifter
 
+* trim code to the bandgap
+XLt0    vdd vss vdd_logic code0 hv_t0    hv_t0_b  good bad level_shifter
+XLt1    vdd vss vdd_logic code1 hv_t1    hv_t1_b  good bad level_shifter
+XLt2    vdd vss vdd_logic code2 hv_t2    hv_t2_b  good bad level_shifter
+XLt3    vdd vss vdd_logic code3 hv_t3    hv_t3_b  good bad level_shifter
+XLt4    vdd vss vdd_logic code4 hv_t4    hv_t4_b  good bad level_shifter
+XLt5    vdd vss vdd_logic code5 hv_t5    hv_t5_b  good bad level_shifter
+
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
@@ -78,6 +91,7 @@ XWq1     q1     vss cparasitic c=80f
 XWq2     q2     vss cparasitic c=80f
 XWoutp   outp   vss cparasitic c=60f
 XWoutn   outn   vss cparasitic c=60f
+XWvref   vref   vss cparasitic c=100f
 
 * detector lines along the shifter row
 XWgood  good     vss cparasitic c=150f
@@ -136,5 +150,17 @@ XWs16   hv_s16   vss cparasitic c=60f
 XWs16_b  hv_s16_b  vss cparasitic c=60f
 XWs17   hv_s17   vss cparasitic c=60f
 XWs17_b  hv_s17_b  vss cparasitic c=60f
+XWt0    hv_t0    vss cparasitic c=60f
+XWt0_b   hv_t0_b   vss cparasitic c=60f
+XWt1    hv_t1    vss cparasitic c=60f
+XWt1_b   hv_t1_b   vss cparasitic c=60f
+XWt2    hv_t2    vss cparasitic c=60f
+XWt2_b   hv_t2_b   vss cparasitic c=60f
+XWt3    hv_t3    vss cparasitic c=60f
+XWt3_b   hv_t3_b   vss cparasitic c=60f
+XWt4    hv_t4    vss cparasitic c=60f
+XWt4_b   hv_t4_b   vss cparasitic c=60f
+XWt5    hv_t5    vss cparasitic c=60f
+XWt5_b   hv_t5_b   vss cparasitic c=60f
 
 .ends tempsense_core

@@ -6,7 +6,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 corners="slow_hot fast_cold fast_hot_low slow_cold_fast_passives fast_hot_slow_passives sf_cold fs_hot"
-benches="caps level_shifter supply_detector npn startup stability"
+benches="caps level_shifter supply_detector npn startup stability bandgap"
 mkdir -p build/crossings
 
 # one worker a bench, since runs of one bench share a folder

@@ -9,11 +9,15 @@ hacdietempsense die-temperature sensor channel
 IHP SG13G2, sg13_hv devices on 3.0 to 3.6 V, logic at 1.2 V.
 
 Unless a figure says otherwise, it comes from the sign-off run that CI made on
-a clean clone of commit 1646aff (``make test``, section 13 of the README), and
-every table names where its figures come from. *Extracted* means the drawn
-current array and npn pair as extracted from their layouts with every other
-block from its schematic (signoff labels such figures "schematic", since not
-every block is drawn), *model* means the real-number model of section 9.
+a clean clone of commit [FIGURE: commit of the final CI run] (``make test``,
+section 4 of the README), and every table names where its figures come from.
+*Extracted* means the drawn current array and npn pair as extracted from their
+layouts with every other block from its schematic (signoff labels such figures
+"schematic", since not every block is drawn), *schematic* means every block
+from its schematic, and *model* means the real-number model of section 13. The
+figure of every row of the specification and of the project's own rows is
+given once, in the results of section 2 of the README, and is not repeated
+here.
 
 1. Description
 ==============
@@ -22,54 +26,31 @@ hacdietempsense is a duty-cycled die-temperature sensor channel for a
 low-power radio transceiver. Firmware enables it between bursts, the channel
 runs one read of about 30 us, and the radio's ADC samples a differential
 output voltage from which the die temperature follows after one PTAT gain
-trim at 27 C. The channel is then powered down and draws under 0.2 uA.
+trim at 27 C. The channel is then powered down.
 
 Two diode-connected npn13G2 groups (Q1 and Q2, four devices each) are
 switched in opposite phase between 2 and 34 uA (17:1) by an 18-unit PMOS
 current array. Each side sees only its own two currents, so the pair needs no
 matching, and the isolated collector removes current-gain error. A chopped,
 fully differential switched-capacitor integrator (CIN = 5 CF, built from equal
-0.4 pF units) sums four dVbe steps, and offset-subtraction capacitors fed from
-vref centre the output. Each of the four steps of a read takes its low
-current from a different unit, and the unit pointer advances by four every
-read, so all 18 units serve in turn. A SystemVerilog sequencer at 4 MHz drives
-power-up, auto-zero, chopping and rotation through level shifters, and a
-detector in the vdd domain holds the channel in power-down while vdd_logic is
-absent or low.
+0.4 pF units) sums four dVbe steps, and offset-subtraction capacitors (COFF)
+switched from an on-chip bandgap reference centre the output. Each of the four
+steps of a read takes its low current from a different unit, and the unit
+pointer advances by four every read, so all 18 units serve in turn.
 
-The block diagram below shows the seven leaf blocks, one SPICE file each
-under ``circuits/``.
-
-.. code-block:: text
-
-    vdd_logic                vdd (3.0 to 3.6 V)
-       |                        |
-    +--+--------------+   +-----+----------------+      +------------------------+
-    | sequencer       |   | bias                 |      | array (drawn)          |
-    | (SystemVerilog) |   | beta multiplier,     |----->| 18 cascoded 2 uA units |
-    | 27 lines        |   | start-up, vcm        |iarray| gate-line buffer,      |
-    +--+-----------^--+   +--+-----------+-------+      | steering pairs         |
-       | buf_2     | supply_ok           |              +----+-------------+-----+
-    +--+-----------+--+      | iamp      | vcm            q1 |             | q2
-    | level_shifter   |      |           |              +----+-------------+-----+
-    | x 26, and the   |      |           |              | npn_pair (drawn),      |
-    | supply_detector |      |           |              | 2 x 4 npn13G2          |
-    +--+--------------+      v           v              +----+-------------+-----+
-       | switch lines                                        |             |
-       +-----------> +-------------------------------------------------------+
-                     | sc_network: 0.4 pF units, CIN 50, CF 10, COFF 3 a side|
-                     +--------------+------------------------+---------------+
-                                    | sump, sumn             ^ CF
-                     +--------------v------------------------+---------------+
-                     | amplifier: two stages, Miller, CMFB, two choppers,    |
-                     | auto-zero switches                                    |---> outp, outn
-                     +-------------------------------------------------------+
+The bandgap's level is set by a 6-bit trim register. The code is found once
+per part at 27 C from reference reads, in which the channel outputs a fixed
+multiple of vref through the same ADC. A SystemVerilog sequencer at 4 MHz
+holds the trim register and drives power-up, auto-zero, chopping and rotation
+through level shifters, and a detector in the vdd domain holds the channel in
+power-down while vdd_logic is absent or low. The block diagram is given in
+section 1 of the README.
 
 2. Ports
 ========
 
 The channel has the following ports. Inputs reach it through the radio's own
-drivers; the benches feed them through 1 kOhm with 2 ns edges.
+drivers, and the benches feed them through 1 kOhm with 2 ns edges.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +67,9 @@ drivers; the benches feed them through 1 kOhm with 2 ns edges.
    * - vdd_logic
      - supply
      - 1.08 to 1.32 V
-     - sequencer and level-shifter inputs; below the detector trip (0.50 to
-       0.69 V) the channel is held in power-down and the read restarts once
-       it returns
+     - sequencer and level-shifter inputs. Below the detector trip the
+       channel is held in power-down, the code-written flag is cleared, and
+       the read restarts once the supply returns.
    * - clk
      - input
      - vdd_logic
@@ -96,38 +77,89 @@ drivers; the benches feed them through 1 kOhm with 2 ns edges.
    * - rst_n
      - input
      - vdd_logic
-     - sequencer reset, low active, clears the unit pointer
+     - sequencer reset, low active, clears the unit pointer and the
+       code-written flag and resets the trim register
    * - enable
      - input
      - vdd_logic
-     - high starts a read; low powers the analog part down at once
+     - high starts a read, low powers the analog part down at once
    * - hold
      - input
      - vdd_logic
      - test mode, taken once at the start of a read: steering and offset
        references frozen, every other phase runs
-   * - vref
+   * - ref_read
      - input
-     - 1.200 V
-     - offset-subtraction reference
+     - vdd_logic
+     - test mode, taken once at the start of a read: the read gives
+       -2 (COFF/CF) Vref instead of the temperature
+   * - trim[5:0]
+     - input
+     - vdd_logic
+     - Vref trim code, loaded by trim_write
+   * - trim_write
+     - input
+     - vdd_logic
+     - high on a clock edge loads trim[5:0] into the trim register
    * - outp, outn
      - output
      - vcm plus or minus 0.4 V
-     - differential output, valid while valid is high; ADC load at most 2 pF
-       a side, acquisition at least 0.5 us
+     - differential output, valid while valid is high. ADC load at most 2 pF
+       a side, acquisition at least 0.5 us.
    * - valid
      - output
      - vdd_logic
      - output valid until enable falls
 
-3. Operation and timing
+vref is generated on chip (section 6) and is not a port.
+
+3. Registers
+============
+
+The sequencer holds two registers of its own in the vdd_logic domain, listed
+below. Both are clocked by clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 62
+
+   * - Register
+     - Bits
+     - Reset
+     - Function
+   * - trim register
+     - 6
+     - 32, by rst_n
+     - Vref trim code. Loaded from trim[5:0] on a rising clk edge with
+       trim_write high. Kept through power-down, enable low and vdd_logic
+       dips, since only rst_n resets it. The code is applied to the bandgap
+       at the start of the next read and held there until a later read takes
+       a new one.
+   * - code-written flag
+     - 1
+     - 0, by rst_n
+     - Set by trim_write on a rising clk edge. Cleared at once by rst_n low
+       or by a vdd_logic dip below the detector trip (supply_ok low). The
+       flag is taken at the start of a read, and valid stays low in a read
+       that starts with the flag clear (design review BG-4).
+
+A dip of vdd_logic below the flip-flops' characterised range can leave any
+code in the trim register, and nothing at the ports would show it, which is
+why such a dip clears the flag. Firmware must write the code after every reset
+and after any read that does not end in valid. trim_write and trim[5:0] are
+synchronous to clk and must settle within 50 ns of the clock edge that
+launches them.
+
+4. Operation and timing
 =======================
 
 A read starts on the third clock edge after enable rises (two synchroniser
-stages) and counts 250 ns cycles from there. Every switch change is
+stages) and counts 250 ns cycles from there. hold, ref_read, the trim code and
+the code-written flag are taken once, on that edge, so a change or a trim
+write in the middle of a read acts on the next one. Every switch change is
 break-before-make with one cycle of gap, and each current reversal comes one
-cycle after the CIN plates reach the summing nodes. The phases are listed
-below.
+cycle after the CIN plates reach the summing nodes. The phases of a
+temperature read are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +172,8 @@ below.
    * - power-up
      - 32
      - 8 us
-     - bias starts, nine units to each npn, all plates on vcm, amplifier in
-       unity gain
+     - bias and bandgap start, nine units to each npn, all plates on vcm,
+       amplifier in unity gain
    * - auto-zero
      - 16
      - 12 us
@@ -170,36 +202,48 @@ below.
      - CIN on vcm, chopper back to A, valid from 29.5 us, pointer p advanced
        by 4 modulo 18
 
+In a reference read (ref_read high at the start of the read) the array
+steering stays in its sample 1 state for the whole read, and off falls at
+cycle 66 as in a temperature read but stays low through transfer 2 and hold,
+so COFF switches in transfer 1 only. The chopper, the CIN transfers, auto-zero
+and valid run as in a temperature read, so the amplifier's residual offset
+cancels in the same way. Each side's COFF moves by Vref in opposite
+directions, and the output is R = -2 (COFF/CF) Vref, about -0.720 V
+differential with each output 0.36 V from vcm. With hold and ref_read both
+high the read is a hold read. The pointer advances on every read, reference
+and hold reads included.
+
 enable low clears the read at once, without a clock, and so does the
 detector's supply_ok. The pointer survives both, so a read aborted after the
-pointer request of cycle 112 still advances it. hold is sampled once, when
-the count starts, and a change in the middle of a read acts on the next one.
-A sub-cycle enable pulse restarts the read. At power-down the CIN plates are
-pulled to vss through current-limited switches within 0.25 us while ties
-hold the npn nodes above -0.1 V.
+pointer request of cycle 112 still advances it. A sub-cycle enable pulse
+restarts the read. At power-down the CIN plates are pulled to vss through
+current-limited switches within 0.25 us while 8/0.45 um ties hold the npn
+nodes above -0.1 V, also through a 150 ns enable pulse. While vdd_logic is
+absent or below the detector trip, every level shifter is held in its
+power-down state and the sequencer is cleared.
 
-Figure 1 shows one read at 27 C from enable to valid (transistors, extracted,
-typical corner, the model bench's 27 C read).
+Figure 1 shows one temperature read at 27 C from enable to valid (extracted,
+typical corner, the transfer bench's 27 C read).
 
 .. image:: read_waveform.png
 
-4. Readout and trim
+5. Readout and trim
 ===================
 
-The output is Vout = outp - outn = 20 dVbe - Voff with Voff = 4 (COFF/CF)
-vref. The temperature is read as
+The output of a temperature read is Vout = outp - outn = 20 dVbe - Voff, with
+Voff = 4 (COFF/CF) Vref. The temperature is read as
 
 .. code-block:: text
 
     Tlin = G (Vout + V0) - 273.15 C,   G = 300.15 K / (Vout(27 C) + V0)
     T    = Tlin + C2 (Tlin - 27 C)^2
 
-The gain G is trimmed once per part at 27 C. In production it is taken on the
-mean of one pointer cycle, nine reads at 27 C, in which every unit serves
-twice. V0 and C2 are constants of the design, the same for every part and
-corner. They were fitted together on the npn bench's dVbe(T) at tt (``make
-v0``), and the second-order term is zero at 27 C, so the trim sets G alone.
-The constants are listed below and coded in ``benches/readout.py``.
+The gain G is trimmed once per part at 27 C. V0 and C2 are constants of the
+design, the same for every part and corner. ``make v0`` fits them together at
+tt on the npn bench's dVbe(T) and the bandgap trim bench's Vref(T) at its
+trim code, so that they absorb the bandgap's curvature as well as the npn's.
+The second-order term is zero at 27 C, so the trim sets G alone. The
+constants are listed below and coded in ``benches/readout.py``.
 
 .. list-table::
    :header-rows: 1
@@ -210,228 +254,478 @@ The constants are listed below and coded in ``benches/readout.py``.
      - Origin
    * - Voff
      - 1.440 V
-     - 4 x 3/10 x 1.200 V
+     - 4 x 3/10 x 1.200 V, at the trimmed Vref
    * - V0
-     - Voff + 71.0 mV
-     - npn bench at tt
+     - Voff + [FIGURE: V0 - Voff from make v0]
+     - npn and bandgap trim benches at tt
    * - C2
-     - -1.644e-4 /K
-     - npn bench at tt
-   * - Output slope
-     - 5.25 mV/K
-     - transfer bench, section 5
+     - [FIGURE: C2 from make v0]
+     - npn and bandgap trim benches at tt
+   * - Vref bow, b1 to b3
+     - [FIGURE: Vref bow coefficients from make v0]
+     - bandgap trim bench at tt, Vref(T) - Vref(27 C) as a cubic in
+       T - 27 C, which the transfer bench takes out of its drift figure
 
-5. Electrical characteristics
-=============================
+Each part is trimmed at 27 C through the radio's own ADC, in two steps.
 
-The table gives every row of the specification at the three sign-off corners
-(tt: 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, passives and HBT wcs;
-fast_hot: ff, 3.6 V, 85 C, bcs), from the CI run of commit 1646aff. Channel
-figures are extracted, model figures come from the model bench.
+1. The Vref code is chosen so that the mean of 32 reference reads equals its
+   target, -0.720 V. The target is read through the same ADC as the
+   temperature reads, which also moves the ADC's gain error out of Voff. One
+   reference read is too noisy to decide a 1.2 mV step (section 11), hence
+   the mean.
+2. The gain G is then trimmed on the mean of nine temperature reads, one
+   pointer cycle in which every unit serves twice.
+
+The radio's ADC must therefore span -0.75 V differential for the reference
+reads as well as -0.29 to +0.37 V for the temperature reads.
+
+Two ways of use follow. With the trimmed Vref alone, each temperature read
+gives T through G, V0 and C2 as above. Alternatively, firmware pairs its
+temperature reads with a reference read R averaged over at least 16 reads.
+Since Voff = -2 R, 20 dVbe = Vout - 2 R, and the temperature follows from
+
+.. code-block:: text
+
+    Tlin = G (Vout - 2 R + V0 - Voff) - 273.15 C
+
+with G trimmed the same way, so Vref and its drift drop out of the result.
+The bandgap's curvature drops out with them, so paired use takes V0 - Voff
+and C2 as fitted on the npn bench alone (section 7). The table gives the
+error after the 27 C trim and the noise per conversion each way.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 11 11 11 12 11
+   :widths: 40 30 30
 
-   * - Row
-     - Limit
+   * - Use
+     - Error after the 27 C trim
+     - Noise per conversion
+   * - Trimmed Vref alone
+     - [FIGURE: error with the trimmed Vref alone]
+     - [FIGURE: noise with the trimmed Vref alone]
+   * - Paired with R over 16 reads
+     - [FIGURE: error in paired use]
+     - [FIGURE: noise in paired use]
+
+6. Bandgap
+==========
+
+The bandgap (``circuits/bandgap.sp``) generates vref for the COFF reference
+switches from npn13G2 devices at two current densities and rppd resistors,
+with its own start-up and power-down. It is simulated from its schematic.
+
+[FIGURE: topology]
+
+The 6-bit code from the trim register reaches the bandgap through six level
+shifters at the start of each read. A step is about 1.2 mV (0.1 %) and the
+code is monotonic over its 64 values, so a trimmed Vref lies within 0.6 mV of
+its target. The code nearest 1.200 V at 27 C must lie within 4 to 59 at every
+corner and under mismatch, which keeps four codes to spare at each end for
+the untrimmed spread.
+
+The bandgap starts at the rising edge of pwr, together with the bias but
+without needing it. Vref must be within 0.1 mV of its final value when the
+sampling switches open before COFF first switches (cycle 64, 16.0 us into the
+read) at every corner. With pwr low the bandgap draws leakage only, and its
+npn junctions, like the pair's, never see more than 1.5 V.
+
+Each transfer switches COFF (three 0.4 pF units, 1.2 pF a side) between vref
+and vss. One side's COFF connects to vref while the other's leaves it, which
+draws about 1.44 pC a switching. The charge that ends up on CF is set by vref
+at the end of the transfer phase, so vref must be back within 0.05 mV of its
+settled value 3.0 us after the switching, 0.25 us before the phase ends. An
+output stage of low impedance with a decoupling capacitor sized from this
+kick holds it there.
+
+Voff = 1.2 Vref enters the temperature at full weight. A constant Vref error d
+leaves 1.2 d (T - 27 C) / (Vout(27 C) + V0) after the gain trim, 0.051 C per mV
+at -40 C and 0.044 C per mV at 85 C, which is why vref is trimmed. A change of
+Vref with temperature is not seen by the trim and costs about 0.23 C per mV.
+The systematic curvature of Vref at tt is absorbed by V0 and C2 (section 5),
+and what is left at the other corners and under mismatch must stay within
+0.5 mV (0.12 C). Vref's noise enters all four COFF transfers of a read with
+the same sign, so its low-frequency part reaches the output 1.2 times. It is
+budgeted at about 90 uV rms in the band that a read sees, 0.02 C rms at the
+output. The bandgap adds at most 60 uA at tt to the channel's active current.
+
+The table gives the bandgap's figures beyond the rows of the README's results
+(bandgap and bandgap_trim benches, schematic, and the transfer bench for the
+drift left after V0 and C2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
      - tt
      - slow_cold
      - fast_hot
-     - Source
-     - Bench
-   * - Error after the 27 C trim, -40 to 85 C
-     - within 1.0 C (stretch 0.5 C)
-     - 0.083 C
-     - 0.039 C
-     - 0.107 C
-     - extracted
-     - transfer
-   * - Slope before trim
-     - 4.785 to 4.981 mV/K
-     - 5.251
-     - 5.249
-     - 5.252
-     - extracted
-     - transfer, unmet
-   * - Residual offset, referred to one dVbe, 30 samples
-     - mean + 3 sigma within 50 uV
-     - -14.5 uV
-     -
-     -
-     - extracted
-     - offset
-   * - Wake-up to output within 0.25 C
-     - 40 us
-     - 30.15 us
-     - 30.15 us
-     - 30.15 us
-     - extracted
-     - wakeup
-   * - Active current from vdd
-     - 350 uA
-     - 218.8 uA
-     -
-     -
-     - extracted
-     - wakeup
-   * - Power-down current from vdd, 3.0 and 3.6 V
-     - 1 uA
-     -
-     -
-     - 0.126, 0.187 uA
-     - extracted
-     - powerdown
-   * - Power-down current from vdd_logic
-     - reported
-     -
-     -
-     - 0.30 uA
-     - extracted
-     - powerdown
-   * - Largest npn junction voltage
-     - 1.5 V
-     - 0.74 V
-     - 0.82 V
-     - 0.67 V
-     - extracted
-     - wakeup
-   * - Phase margin, auto-zero
-     - 55 deg
-     - 66.9
-     - 66.8
-     - 66.5
-     - extracted
-     - stability
-   * - Phase margin, transfer
-     - 55 deg
-     - 114.1
-     - 112.5
-     - 114.0
-     - extracted
-     - stability
-   * - Phase margin, common-mode loop
-     - 50 deg
-     - 74.6
-     - 74.8
-     - 74.3
-     - extracted
-     - stability
-   * - Bias start-up to 90 % current
-     - 10 us
-     - 0.30 us
-     - 0.36 us
-     - 0.28 us
-     - extracted
-     - startup
-   * - Noise per conversion, estimate from .noise
-     - 0.05 C rms (stretch)
-     - 0.081 C
-     - 0.068 C
-     - 0.092 C
-     - extracted
-     - noise, unmet
-   * - Model against transistors at -40, 27, 85 C
-     - 0.2 C
-     - 0.043 C
-     - 0.059 C
-     - 0.056 C
-     - model
-     - model
-   * - Model error after trim, 1 C steps
-     - 1.0 C
-     - 0.124 C
-     - 0.098 C
-     - 0.159 C
-     - model
-     - model
-   * - Sequencer testbench failures, reset unknowns
-     - 0
-     - 0, 0
-     -
-     -
-     - RTL
-     - logic
-   * - Sequencer slack at the slow and fast Liberty corners
-     - 0 ns
-     - 0.546, 0.193 ns
-     -
-     -
-     - routed
-     - flow
-   * - Sequencer routing and antenna violations
-     - 0
-     - 0, 0
-     -
-     -
-     - routed
-     - flow
+   * - Vref at 27 C, code 32
+     - [FIGURE: vref at code 32, tt]
+     - [FIGURE: vref at code 32, slow_cold]
+     - [FIGURE: vref at code 32, fast_hot]
+   * - Largest step over the 64 codes
+     - [FIGURE: largest step, tt]
+     - [FIGURE: largest step, slow_cold]
+     - [FIGURE: largest step, fast_hot]
+   * - Vref(-40 C) - Vref(27 C) at the trim code
+     - [FIGURE: vref change to -40 C, tt]
+     - [FIGURE: vref change to -40 C, slow_cold]
+     - [FIGURE: vref change to -40 C, fast_hot]
+   * - Vref(85 C) - Vref(27 C) at the trim code
+     - [FIGURE: vref change to 85 C, tt]
+     - [FIGURE: vref change to 85 C, slow_cold]
+     - [FIGURE: vref change to 85 C, fast_hot]
+   * - Largest Vref change from 3.0 to 3.6 V at 27 C
+     - [FIGURE: supply shift, tt]
+     - [FIGURE: supply shift, slow_cold]
+     - [FIGURE: supply shift, fast_hot]
+   * - Vref noise over the band of the bandgap bench
+     - [FIGURE: bandgap bench noise and its band, tt]
+     - [FIGURE: bandgap bench noise, slow_cold]
+     - [FIGURE: bandgap bench noise, fast_hot]
+   * - Vref drift left after V0 and C2, worst of -40 and 85 C
+     - [FIGURE: vref drift, tt]
+     - [FIGURE: vref drift, slow_cold]
+     - [FIGURE: vref drift, fast_hot]
 
-Figure 2 gives the trimmed error of the model in 1 C steps at the three
-corners, with the transistor reads at -40, 27 and 85 C on it (model bench,
-CI run of commit 1646aff).
+7. npn pair
+===========
 
-.. image:: error_over_temperature.png
+Each side of the pair is four separate npn13G2 devices (Nx = 1) in parallel.
+The npn bench (``signoff sim signoff/tempsense.toml npn --corner CORNER``)
+drives each side with both currents and sweeps -40 to 85 C in 1 C steps. The
+table gives its figures from the extracted pair in the CI run of commit
+1646aff, except the last row.
 
-The channel also holds the rows of its design review, listed in section 2 of
-the README with their figures from the same run.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
 
-6. Mismatch and crossings
-=========================
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dVbe at 27 C, 17:1
+     - 75.22 mV
+     - 75.29 mV
+     - 75.16 mV
+   * - Vbe at 2 uA (0.5 uA a device), 27 C
+     - 0.6470 V
+     - 0.6549 V
+     - 0.6409 V
+   * - Vbe at 34 uA, 27 C
+     - 0.7222 V
+     - 0.7302 V
+     - 0.7160 V
+   * - Slope of 20 dVbe, -40 to 85 C
+     - 5.242 mV/K
+     - 5.241 mV/K
+     - 5.244 mV/K
+   * - Worst error after trim, pure PTAT readout (V0 = Voff, C2 = 0)
+     - 3.32 C
+     - 3.26 C
+     - 3.39 C
+   * - Worst error after trim, best V0 alone
+     - 0.64 C
+     - 0.64 C
+     - 0.63 C
+   * - V0 - Voff and C2 fitted on the npn alone at this corner
+     - 71.0 mV, -1.644e-4 /K
+     - 69.3 mV, -1.651e-4 /K
+     - 72.7 mV, -1.637e-4 /K
+   * - Worst error after trim with the design's V0 and C2
+     - [FIGURE: npn error with the design's constants, tt]
+     - [FIGURE: npn error with the design's constants, slow_cold]
+     - [FIGURE: npn error with the design's constants, fast_hot]
+
+The curvature of dVbe comes from the model's nf(T), which the hbt corners do
+not move, so constants fitted at tt hold at the other corners (the npn alone
+left 0.004, 0.081 and -0.075 C with constants fitted on it at tt). The
+design's V0 and C2 absorb the bandgap's curvature as well, which the npn bench
+does not carry, so the last row holds that curvature with its sign reversed.
+The slope stays about 7 % above 20 (k/q) ln 17, outside the
+specification's 2 % window (section 16).
+
+8. Layout
+=========
+
+The current array and the npn pair are drawn by one KLayout script each
+(``layout/array.py``, ``layout/npn_pair.py``, ``make layout``) from the kit's
+pmosHV, nmosHV and rppd PCells and the npn13G2 cell of sg13g2_pr.gds, into
+``build/gds/``. Each has a configuration of kind analog with one row on the
+block alone, and each passes DRC, LVS and its row at the three corners
+(``signoff run signoff/array.toml``, ``signoff run signoff/npn_pair.toml``).
+The bandgap and every other block are simulated from their schematics with
+estimated wire loads. The table gives the figures of the ``signoff run`` of
+each drawn block in the CI run of commit 1646aff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 10 16 32
+
+   * - Block
+     - Size
+     - Area
+     - DRC
+     - LVS
+     - Block row, worst at corner
+   * - array
+     - 296.4 x 179.2 um
+     - 53,129 um2
+     - 0 errors
+     - match, 111 devices
+     - side current against nine times the reference, at most 0.5 %:
+       0.263 % at slow_cold (0.254 % at tt and fast_hot)
+   * - npn_pair
+     - 44.2 x 30.8 um
+     - 1,363 um2
+     - 0 errors
+     - match, 8 devices
+     - 17:1 dVbe over (kT/q) ln 17, 1.00 to 1.05: 1.035 at fast_hot (1.027
+       at tt, 1.017 at slow_cold)
+
+Each configuration also plants one fault. In the array, a layout script whose
+power-down switch of the cascode line takes its gate from pwr_b instead of
+pwr must fail LVS, and it does. The channel simulates the extracted array
+less its 23 shorted dummy units (design note "CPU time of a channel read")
+and the extracted npn pair less its 16 shorted dummies (design note
+"Operating point of the loop benches"). The dummies carry no current, and LVS
+drops them in any case.
+
+The array places its 18 units and the reference in a 4 by 5 grid inside a
+ring of dummy units. Units 2j and 2j+1 sit point-symmetric about the centre,
+so the four units of every read (the pointer is always even) share the grid's
+centroid. The gate line is fed at the centre of every row, and the steering
+switches sit below the ring. The npn pair interleaves its eight devices as
+1212 over 2121 inside a ring of 16 dummies with all terminals on vss.
+
+.. image:: array_layout.png
+
+.. image:: npn_pair_layout.png
+
+9. Mismatch
+===========
 
 ``make mismatch`` runs the array alone at tt under 30 fixed mismatch samples.
-For each sample the 18 unit currents give the gain of every read of one
-pointer cycle, the gain is trimmed on the mean of the nine reads at 27 C, and
-every read of the cycle at -40 and 85 C is read through the design's V0 and
-C2. The worst error of a sample was 0.108 C, with a mean of 0.061 C and a
-sigma of 0.065 C (extracted array, run of ``python3 mismatch/mismatch.py
---channels 0`` on the array of commit 1646aff, which gave the same figures as
-the run on commit 32e3808). Figure 3 shows each sample.
+For each sample the bench steers every unit in turn as the low unit with the
+npn nodes held at 0.647 and 0.722 V, and ``mismatch/mismatch.py`` works out,
+from the 18 low and high currents, the gain of every read of one pointer
+cycle (pointers 0, 4, 8, 12, 16, 2, 6, 10, 14). The gain is trimmed on the
+mean of the nine reads at 27 C, as firmware would trim, and every read of the
+cycle at -40 and 85 C is then read through the readout constants. The table
+gives the spread of the worst error of each sample, from the extracted array
+(run of ``python3 mismatch/mismatch.py --channels 0`` on commit 1646aff, which
+gave the same figures as the run on commit 32e3808). These runs read through
+the constants fitted on the npn alone, before the bandgap (section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Samples
+     - Worst
+     - Mean of the worst
+     - Sigma of the worst
+   * - 30
+     - 0.108 C (sample 20)
+     - 0.061 C
+     - 0.065 C
+
+These errors come from the units alone, on top of the channel's nominal error.
+Figure 2 shows each sample.
 
 .. image:: mismatch_spread.png
 
-The same command runs the whole channel under four of the samples, with the
-kit's mismatch in every device: nine reads at 27 C trim the gain, and three
-reads each at -40 and 85 C follow with the pointer rotating as in use. The
-four sampled channels stayed within 0.130 C of the true temperature (worst
--0.130 C, nominal +0.083 C), and read by read within 0.070 C of the nominal
-channel (run of ``make mismatch`` on commit 32e3808, extracted).
+The second part runs the whole channel at tt under four of the same samples,
+with the kit's mismatch in every device (the units, the npn pair, the
+capacitors, the amplifier, the switches and the bandgap), beside the same
+runs of the nominal channel. Each sampled channel first finds its own trim
+code from its vref at 27 C, then runs nine reads at 27 C, whose mean trims
+the gain, and three reads each at -40 and 85 C, the pointer rotating as in
+use. The table gives each sample's worst trimmed error over the six test
+reads and its trim code, from the run of ``make mismatch`` on commit
+[FIGURE: rerun with the bandgap] (extracted).
 
-``make crossings`` runs the shortest bench of each block at seven corners
-beyond the three of sign-off. Every row was met at every crossing (run on
-commit 32e3808). At the fs_hot crossing (fs, 3.0 V, 85 C) the stability bench
-finds no operating point in auto-zero without thermal nodesets on the npn13G2
-(section 12).
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
 
-7. Noise
-========
+   * - Sample
+     - Array alone
+     - Channel
+     - Channel less nominal
+     - Trim code
+   * - nominal
+     -
+     - [FIGURE: rerun with the bandgap]
+     -
+     - [FIGURE: rerun with the bandgap]
+   * - 1
+     - -0.038 C
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+   * - 2
+     - -0.052 C
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+   * - 3
+     - +0.034 C
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+   * - 4
+     - -0.057 C
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
+     - [FIGURE: rerun with the bandgap]
 
-ngspice has no periodic noise analysis, so the noise per conversion is an
-estimate from ``.noise`` of the sampling and transfer configurations, summed
-per read with each sampled term taken differentially and the noise stored on
-CF at the end of auto-zero included. The estimate is 0.081, 0.068 and
-0.092 C rms at tt, slow_cold and fast_hot (extracted, noise bench). The
-amplifier's own noise in transfer is the largest term, and the stretch limit
-of 0.05 C is not met.
+The specification allows 1.0 C after the trim. The last column, each sample's
+worst less the nominal channel's worst, is what the run prints. Where the two
+worsts lie at different reads it overstates the difference, as it did before
+the bandgap, when sample 3 was worst at a -40 C read and the nominal channel
+at 85 C. The channel carries the mismatch of every device and the first part
+the units' alone, so the two parts need not agree.
 
-8. Power-down
+10. Crossings
 =============
 
-With enable low the bias, the vcm string and follower, the start-up circuit,
-the array and the amplifier are all gated. At fast_hot the channel draws
-0.126 uA from vdd at 3.0 V and 0.187 uA at 3.6 V, of which the vdd_logic
-detector takes 0.15 uA, and 0.30 uA from vdd_logic (extracted, powerdown
-bench, averaged over the last 10 us of 50 us disabled). With vdd_logic absent
-the channel draws 0.027 uA from vdd, and 0.50 uA averaged over a 10 us
-vdd_logic ramp (supply bench, fast_hot).
+``make crossings`` runs the shortest bench of each block (caps,
+level_shifter, supply_detector, npn, startup, stability) at seven corners
+beyond the three of sign-off: slow_hot (ss, 3.0 V, 85 C), fast_cold (ff,
+3.6 V, -40 C), fast_hot_low (ff, 3.0 V, 85 C), slow transistors with fast
+passives at -40 C, fast transistors with slow passives at 85 C, sf at -40 C
+and fs at 85 C. The table gives the range over the seven corners, from the
+run of ``make crossings`` on commit 32e3808 (with the thermal nodesets
+described below), with the drawn array and npn pair extracted and every other
+block from its schematic.
 
-9. Model
-========
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 50
+
+   * - Row
+     - Limit
+     - Range over the crossings
+   * - CIN/CF, COFF/CF
+     - 0.1 %
+     - 5.000 and 0.300 at every crossing
+   * - Detector trip
+     - 0.3 to 0.9 V
+     - 0.483 V (fast_hot_low) to 0.688 V (slow transistors, fast passives)
+   * - Detector current
+     - 0.4 uA
+     - 0.094 to 0.245 uA (fast_cold)
+   * - Detector response to a dip
+     - 500 ns
+     - 101 to 179 ns (fast_hot_low)
+   * - Bias start-up
+     - 10 us
+     - 0.21 to 0.41 us (slow_hot)
+   * - Array side current within 0.1 %
+     - 11 us
+     - 5.27 to 6.44 us (slow_hot)
+   * - Phase margin, auto-zero, transfer, hold
+     - 55 deg
+     - 65.9 deg (fast_cold), 111.2 deg, 79.5 deg (fast_hot_low)
+   * - Phase margin, common-mode loop
+     - 50 deg
+     - 74.2 deg (fast_cold)
+   * - Phase margin, vcm follower and gate-line buffer
+     - 55 deg
+     - 73.2 deg (fast_cold) and 90.4 deg
+   * - Level shifter, 5 pF
+     -
+     - delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA
+   * - npn bench, worst error after trim with the design's V0 and C2
+     -
+     - [FIGURE: rerun with the bandgap]
+   * - Bandgap bench, every row
+     - as its rows
+     - [FIGURE: bandgap bench at the crossings, once make crossings runs it]
+
+At the fs_hot crossing the stability bench finds no operating point in
+auto-zero (the npn13G2's self-heating NaN, design note "Operating point of the
+loop benches"), and that case stands in the pending list. Two mends were run
+and neither is kept. A transient operating point for auto-zero at every
+temperature converged at fs_hot (67.7, 114.1 and 80.1 deg in auto-zero,
+transfer and hold) but failed at fast_hot in the CI run that followed.
+Nodesets of zero on the npn13G2 thermal nodes, which signoff's renaming of
+extracted nodes lets only the pair's own netlist carry, converged at every
+corner, and the table above is from the run of ``make crossings`` made with
+them (every row met). The earlier run without them gave the same ranges. In
+the CI run that followed they made the supply bench stop at fast_hot, so they
+were taken out again.
+
+11. Noise
+=========
+
+ngspice has no periodic noise analysis, so the noise per conversion is an
+estimate from ``.noise`` of the sampling, auto-zero, transfer and hold
+configurations, summed per read. Each sampled term is taken across both sides,
+so the noise common to both (that of vcm among it) cancels as in the channel,
+and the noise stored on CF at the end of auto-zero is included (design note
+"Probes across both sides of the network"). Vref's noise comes from
+``.noise`` of the bandgap alone at mid-code from 10 Hz, since its slow part is
+not chopped and reaches every transfer of a read alike. It is counted whole
+in every transfer, the larger of the two ways it can add, through 4 COFF/CF =
+1.2 in a temperature read and 2 COFF/CF = 0.6 in a reference read. The
+estimate per temperature read is the noise row of the README's results, and
+the table below gives the rest (noise bench, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Vref noise, 10 Hz to 10 GHz
+     - [FIGURE: noise bench vref noise, tt]
+     - [FIGURE: noise bench vref noise, slow_cold]
+     - [FIGURE: noise bench vref noise, fast_hot]
+   * - Vref's part of the temperature read noise
+     - [FIGURE: vref part in C, tt]
+     - [FIGURE: vref part in C, slow_cold]
+     - [FIGURE: vref part in C, fast_hot]
+   * - One reference read, at the output
+     - [FIGURE: reference read noise, tt]
+     - [FIGURE: reference read noise, slow_cold]
+     - [FIGURE: reference read noise, fast_hot]
+   * - One reference read, referred to Vref
+     - [FIGURE: reference read noise referred to vref, tt]
+     - [FIGURE: reference read noise referred to vref, slow_cold]
+     - [FIGURE: reference read noise referred to vref, fast_hot]
+
+Before the bandgap the estimate was 0.081, 0.068 and 0.092 C rms at tt,
+slow_cold and fast_hot (CI run of commit 1646aff), with the amplifier's own
+noise in transfer as the largest term, so the stretch limit of 0.05 C stays
+unmet with Vref's noise added. Because one reference read
+carries about as much noise as a temperature read, every decision on R is
+taken on a mean of reads (section 5).
+
+12. Power-down
+==============
+
+With enable low the bias, the vcm string and follower, the start-up circuit,
+the array, the amplifier and the bandgap are all gated. The powerdown bench
+runs one read, then keeps the channel disabled for 30 us and averages the
+supply currents over the last 10 us. The current from vdd includes the
+vdd_logic detector, which is drawn in every power-down. The supply bench
+gives the vdd current with vdd_logic absent and over a 10 us vdd_logic ramp.
+Their figures are rows of the README's results. The trim register and the
+unit pointer keep their state through power-down.
+
+13. Model
+=========
 
 ``model/tempsense_model.sv`` is a real-number SystemVerilog model of the
-channel with the channel's ports (supplies, vref and the die temperature as
-reals) around the sequencer RTL itself. Its analog core follows the sequencer
-lines event by event:
+channel with the channel's ports (supplies and the die temperature as reals)
+around the sequencer RTL itself. Its analog core follows the sequencer lines
+event by event:
 
 - The current of each npn side is the sum of the units steered to it, each
   unit with its own current, a common temperature coefficient and the units'
@@ -439,6 +733,9 @@ lines event by event:
 - Each side's node sits at Vbe(I) = Vbe(Ilow) + n(T) (kT/q) ln(I/Ilow) +
   re(T) (I - Ilow), with the ideality n(T) and the series resistance re(T)
   fitted as cubics in T - 27 C for each side.
+- Vref follows the code that the sequencer applies, Vref(T, code) =
+  VREF_MID + VREF_STEP (1 + VREF_STEP_TEMPCO dt) (code - 32) plus a cubic in
+  dt = T - 27 C, fitted from the bandgap trim bench at the model's corner.
 - The input and reference plates are taken when the sampling switches open,
   and each transfer adds CIN/CF times the step of its npn node and COFF/CF
   times the step of its reference plate, with the p and n capacitors of the
@@ -447,127 +744,239 @@ lines event by event:
   (stability bench, tt), moves a step by 4e-5, a gain error that the trim
   removes, and the corner runs carry no mismatch, so no offset is left for
   the chopper to cancel. The switches' charge injection is not carried
-  either, which leaves up to 0.19 C of difference before trim (table below).
+  either, which accounts for most of the difference before trim in the table
+  below (design note "Model against transistors, first cut").
 
-The model bench (``benches/model.py``, one command) runs at each corner, on
-the sign-off header and netlist of that corner, the npn bench and a second
-npn deck at 1.25 times its currents, the array on its bias block at -40, 27
-and 85 C with each unit low in turn, the capacitor bench and the detector
-bench. ``model/fit.py`` fits the parameters from those runs alone and writes
-them as a SystemVerilog package, the model reads from reset at every 1 C step
-from -40 to 85 C in Icarus, and the channel's transistor reads at -40, 27 and
-85 C run side by side. The agreement is the difference of the temperatures
-read, model against transistors, each after its own gain trim at 27 C. The
-table gives the model bench's figures.
+The model bench (``benches/model.py``) runs at each corner, on the sign-off
+header and netlist of that corner, the npn bench and a second npn deck at
+1.25 times its currents, the array on its bias block at -40, 27 and 85 C with
+each unit low in turn, the capacitor bench, the detector bench and the
+bandgap trim bench. ``model/fit.py`` fits every parameter from those runs
+alone and writes them as a SystemVerilog package, and Icarus runs the model
+from reset at every 1 C step from -40 to 85 C, at the code from the bandgap
+alone at 27 C. The model bench reads no channel.
+
+The agreement is taken on the transfer bench's own reads. That bench takes
+the trim code from the bandgap alone at 27 C, reads the channel once at each
+of -40, 27 and 85 C with that code, side by side with the model's block
+benches and fit, and runs the model at the same temperatures and code. The
+agreement compares the temperatures read by model and transistors, each after
+its own 27 C gain trim, so the two agree at 27 C by construction. The table
+gives the figures beyond the README's model rows.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model bench, CI run of commit 1646aff)
+   * - Figure
      - tt
      - slow_cold
      - fast_hot
-   * - Agreement after the 27 C trim, worst of -40, 27, 85 C
-     - 0.043 C
-     - 0.059 C
-     - 0.056 C
-   * - Difference before trim, read through the transistors' gain
-     - -0.120 C
-     - -0.067 C
-     - -0.192 C
-   * - Model error after trim, worst in 1 C steps
-     - 0.124 C at 85 C
-     - 0.098 C at 85 C
-     - 0.159 C at 85 C
-   * - Unit current at 27 C
+   * - Difference before trim, read through the transistors' gain (transfer
+       bench)
+     - [FIGURE: untrimmed difference, tt]
+     - [FIGURE: untrimmed difference, slow_cold]
+     - [FIGURE: untrimmed difference, fast_hot]
+   * - Unit current at 27 C (model bench, CI run of commit 1646aff)
      - 2.122 uA
      - 1.847 uA
      - 2.469 uA
 
-The committed ``model/tempsense_parameters.svh`` holds the typical corner's
-parameters for the sequencer testbench (``make model-parameters``).
+Figure 3 gives the trimmed error of the model in 1 C steps at the three
+corners, with the transistor reads at -40, 27 and 85 C on it (model and
+transfer benches).
 
-10. Sequencer
-=============
+.. image:: error_over_temperature.png
 
-The sequencer (``rtl/sequencer.sv``) is synthesisable SystemVerilog. Its
-self-checking testbenches run in Icarus (``benches/logic.py``). One set checks
-the sequencer alone against the cycle table. The other runs it inside the
-model and checks every line of every read against the table, the pointer over
-a full cycle of nine reads, valid only on an output that no longer moves and
-that reads within 0.5 C of the model's temperature after a 27 C trim, and the
-mode changes: a 150 ns enable pulse, an abort in each phase, hold changed in
-the middle of a read, enable raised again during power-down and vdd_logic
-dips below the detector trip. The reset test fails on any unknown output.
+``make model-parameters`` copies the typical corner's package into
+``model/tempsense_parameters.svh`` for the sequencer testbench. The planted
+fault ``tests/faults/cf_unit_pasted_twice.patch``, an eleventh CF unit on the
+n side, moves the model's trimmed error to [FIGURE: model sweep error under
+the planted fault] and fails the model sweep row.
+
+14. Sequencer and flow
+======================
+
+The sequencer (``rtl/sequencer.sv``) is synthesisable SystemVerilog and holds
+the trim register and the code-written flag. Its self-checking testbenches run
+in Icarus (``benches/logic.py``). One set checks the sequencer alone against
+the cycle table. The other runs it inside the model and checks every line of
+every read against the table, the pointer over a full cycle of nine reads,
+valid only on an output that no longer moves and that reads within 0.5 C of
+the model's temperature after a 27 C trim, and the mode changes: a 150 ns
+enable pulse, an abort in each phase, hold changed in the middle of a read,
+enable raised again during power-down and vdd_logic dips below the detector
+trip. The trim cases check the register's reset value and load, a trim write
+during a read acting from the next read, a dip followed by a read without a
+write never raising valid (and a write then letting the next read reach
+valid), and every line of every cycle of a reference read. The reset test
+fails on any unknown output.
+
+The channel decks co-simulate the sequencer through ngspice's d_cosim with
+its Verilator build (``rtl/sequencer_vector.sv`` around ``rtl/sequencer.sv``).
+Icarus's run-time library cannot start a second simulation in one ngspice
+process, so the decks that run several transients could not use it (design
+note "Co-simulated sequencer across several transients"). The output vector
+holds 33 lines with the trim code, and ngspice's stock Verilator shim reads
+only 32 bits of a port, so ``rtl/sequencer.mk`` builds the library from a
+corrected copy of the shim (design note "Co-simulation output vector above 32
+bits"). The testbench of the Verilator wrapper and the reset test run in
+Icarus, and the cosim bench checks the lines through the d_cosim instance
+itself.
 
 The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell
-(``flow/run.sh``, ``make flow``) at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) Liberty corners with a 5 % derate on every cell and net delay, on a
-150 by 150 um die. The flow's own final report session gives the worst slack
-of each corner, and the route reports give the violations, as listed in
-section 5.
+(``flow/run.sh``, ``make flow``) at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, with a 5 % derate on every cell and net delay
+(``set_timing_derate`` in ``flow/constraint.sdc``), on a 150 by 150 um die,
+with SystemVerilog read by read_slang. The flow's own final report session
+writes the worst setup and hold slack of each corner (``flow/corners.tcl``),
+and the bench checks the worse of the two against the flow's own metrics. The
+port constraints are the project's own. The asynchronous inputs
+(rst_n, enable, hold, ref_read, supply_ok) are bounded at 25 ns with no hold
+check, since they are synchronised or clear the read. trim_write and
+trim[5:0] are clocked inputs that settle within 50 ns of the clock edge, and
+every output must settle within 50 ns of the clock edge as well.
 
-11. Layout
-==========
+15. Runs outside CI
+===================
 
-The current array and the npn pair are drawn by one KLayout script each from
-the kit's pmosHV, nmosHV and rppd PCells and the npn13G2 cell of sg13g2_pr.gds.
-Both pass DRC and LVS, and the channel simulates their extracted netlists.
-The table gives their figures from the CI run of commit 1646aff.
+``make characterisation`` runs the decks in ``characterisation/`` through
+signoff, on a configuration of their own that ``make test`` does not run
+(``characterisation/characterisation.mk``). Each deck runs at tt, slow_cold
+and fast_hot, the amplifier offset under 8 mismatch samples at tt, and the
+npn bench at three current levels, after which one table is printed. Every
+block is simulated from its schematic, and a deck drives the block under test
+from bench sources where a neighbouring block would (the plate ramp's vcm and
+summing nodes, for example). Where a figure depends on the amplifier's bias,
+the deck runs twice, with iamp from the bias block and with an ideal 10 uA.
+The table gives the figures of the run of ``make characterisation`` on commit
+[FIGURE: commit of the characterisation run] (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 14 12 36
+   :widths: 46 18 18 18
 
-   * - Block
-     - Size
-     - Area
-     - DRC, LVS
-     - Block row, worst
-   * - array
-     - 296.4 x 179.2 um
-     - 53,129 um2
-     - 0, match
-     - side current against nine times the reference, 0.263 % at slow_cold
-       (limit 0.5 %)
-   * - npn_pair
-     - 44.2 x 30.8 um
-     - 1,363 um2
-     - 0, match
-     - 17:1 dVbe over (kT/q) ln 17, 1.035 at fast_hot (limit 1.00 to 1.05)
+   * - Run
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Amplifier DC gain, outputs at vcm plus or minus 0.4 V, iamp from the
+       bias block
+     - 90.19 dB
+     - 91.20 dB
+     - 88.18 dB
+   * - Amplifier DC gain, ideal 10 uA iamp
+     - 90.35 dB
+     - 91.04 dB
+     - 89.02 dB
+   * - Amplifier current with CMFB, iamp from the bias block
+     - 103.6 uA
+     - 78.9 uA
+     - 137.9 uA
+   * - Amplifier current with CMFB, ideal 10 uA iamp
+     - 92.16 uA
+     - 91.82 uA
+     - 92.26 uA
+   * - iamp from the bias block (design 10 uA)
+     - 11.24 uA
+     - 8.57 uA
+     - 14.96 uA
+   * - Integrator settling of a 0.4 V output step, error at 2 us, iamp from
+       the bias block
+     - 1.2e-5
+     - 5.6e-5
+     - 1.1e-6
+   * - Same, ideal 10 uA iamp
+     - 2.6e-5
+     - 2.4e-5
+     - 1.9e-5
+   * - Integrator settling, error at 3 us, iamp from the bias block
+     - 1.3e-8
+     - 3.4e-7
+     - 6e-9
+   * - Same, ideal 10 uA iamp
+     - 1.0e-7
+     - 1.5e-7
+     - 7.8e-8
+   * - Amplifier offset in auto-zero, 8 mismatch samples, sigma in chopper
+       states A and B
+     - 0.646 mV, 0.647 mV
+     -
+     -
+   * - Sum of the two chopper states, farthest from zero
+     - -19.2 uV
+     -
+     -
+   * - Unit current change for an 80 mV output step, unit alone
+     - 1.9e-9
+     - 1.7e-9
+     - 1.7e-8
+   * - Same, side including its 17 off switches
+     - 2.1e-7
+     - 2.4e-9
+     - 2.1e-5
+   * - vcm source resistance
+     - 6.45 kOhm
+     - 7.08 kOhm
+     - 5.81 kOhm
+   * - CIN plate ramp at power-down, pwr_b edge until the plate is within
+       50 mV of vss
+     - 0.225 us
+     - 0.185 us
+     - 0.239 us
+   * - Lowest npn node during the plate ramp
+     - -37.8 mV
+     - -30.8 mV
+     - -44.9 mV
+   * - npn bench, slope of 20 dVbe, currents divided by four (0.5/8.5 uA)
+     - 5.241 mV/K
+     - 5.241 mV/K
+     - 5.241 mV/K
+   * - npn bench, slope of 20 dVbe, 2/34 uA
+     - 5.242 mV/K
+     - 5.241 mV/K
+     - 5.243 mV/K
+   * - npn bench, slope of 20 dVbe, currents multiplied by four (8/136 uA)
+     - 5.244 mV/K
+     - 5.238 mV/K
+     - 5.251 mV/K
 
-The array places its 18 units and the reference in a 4 by 5 grid inside a
-ring of dummy units, units 2j and 2j+1 point-symmetric about the centre. The
-npn pair interleaves its eight devices as 1212 over 2121 inside a ring of 16
-dummies.
+Settling errors below about 5e-8 are numerical noise at reltol 1e-4.
 
-.. image:: array_layout.png
+The documents quoted figures of these runs before, from decks that were not
+kept and partly with an ideal 10 uA iamp. The run above differs from them as
+follows.
 
-.. image:: npn_pair_layout.png
+- DC gain and current. The earlier 90.4, 91.1 and 89.0 dB and 92.2 uA at tt
+  match the ideal-iamp run. With iamp from the bias block, which gives 8.57
+  to 14.96 uA against the design's 10 uA, the gain is 0.8 dB lower at
+  fast_hot and the current ranges from 78.9 to 137.9 uA.
+- Settling. The earlier figures were 3.8e-5 to 4.6e-5 at 2 us and below 3e-7
+  at 3 us at every corner. Now the largest error at 2 us is 5.6e-5 (bias
+  block, slow_cold), and at 3 us the same case, 3.4e-7, is above the earlier
+  bound.
+- Amplifier offset. The earlier figures were 1.34 mV sigma in each chopper
+  state, with the two states within 6 uV of opposite. The run gives about
+  half that sigma, and its farthest sum of the two states, -19.2 uV, is about
+  three times the earlier bound. The channel's residual offset after chopping
+  is held by its own row under 30 mismatch samples.
+- Unit current. The earlier figures were 7e-9, 2e-9 and 5e-7. Neither the
+  unit alone nor the side with its off switches matches them at tt and
+  fast_hot. The side's 2.1e-5 at fast_hot is the leakage of the 17 off
+  switches, and (kT/q) times 2.1e-5 is under 1 uV a step.
+- vcm source resistance and the plate ramp times agree with the earlier
+  figures. The lowest npn node during the ramp is 3 to 4 mV lower than quoted
+  (-28, -34 and -41 mV before, at slow_cold, tt and fast_hot).
+- The npn slopes agree with those of the design notes "Slope before trim",
+  attempts 2 and 3.
 
-12. Open items
+16. Open items
 ==============
 
-The items below are open and stand in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 76
-
-   * - Item
-     - Status
-   * - Slope before trim
-     - 5.25 mV/K against 4.883 mV/K within 2 %. The npn13G2 model's nf and its
-       temperature coefficient set it, and three recorded attempts show it
-       out of reach within 17:1, four samples and 5:1.
-   * - Noise, stretch
-     - 0.081 C rms at tt against 0.05 C.
-   * - Stability at fs, 3.0 V, 85 C
-     - The auto-zero state finds no operating point at this crossing because
-       of the npn13G2's self-heating node. signoff renames the extracted
-       pair's inner nodes, so the bench cannot start them by nodesets of its
-       own. With those nodesets in the pair's netlist every margin was met
-       (67.7 deg in auto-zero).
-
-A bandgap reference for vref and a trim register are later work.
+Every row that is not met and every part of the specification that is not
+built stand in ``signoff/pending``, which ``make test`` prints with the best
+figure and the reason of each. The slope row is out of reach within the
+specification's 17:1, four samples and 5:1 (design review DR-1, design notes
+"Slope before trim", attempts 1 to 3), the noise estimate misses its stretch
+limit (section 11), and the stability bench finds no operating point in
+auto-zero at the fs_hot crossing (section 10).

@@ -14,9 +14,11 @@ seed paper and the kit's model files, with arithmetic and no simulation. The
 first channel at transistor level was then reviewed by reading it block by
 block and running its benches again at other crossings and draws (R3-1 to
 R3-9), and the repairs were reviewed once more by reading (R3-10 and R3-11).
+The plan of the bandgap, the trim register and the reference read was
+reviewed by reading and arithmetic before it was built (BG-1 to BG-5).
 Every finding is listed below with the case that fails, its severity, the fix
 taken or the reason for none, and the bench, test or run that covers it.
-Figures of the runs are given in the datasheet, with the run that made each.
+Figures of the runs are given in the README and the datasheet, with the run that made each.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +96,7 @@ Figures of the runs are given in the datasheet, with the run that made each.
      - CI. The run count was about 68 read-equivalents at up to 3 min a read.
      - erodes the 30 min aim
      - The CPU time of one read and the wall time of CI are measured.
-     - datasheet, section on run time
+     - README, section on run time
    * - R2-1
      - Every wake-up. The array's gate line carries about 47 pF of hv gate and
        is pulled down only by the 2 uA reference after power-down, so the unit
@@ -218,3 +220,49 @@ Figures of the runs are given in the datasheet, with the run that made each.
      - The detector also clears the sequencer like enable low (supply_ok).
      - supply bench with dips in transfer 1 and after valid (project rows
        dip_restart and dip_read); sequencer test "supply"
+   * - BG-1
+     - Reference read at tt. off falls at cycle 66 and stays low, so each
+       side's COFF moves by Vref in opposite directions and the output is
+       -2 (COFF/CF) Vref, about -0.720 V, not -0.36 V. A trim aimed at
+       -0.36 V drives the code to a rail.
+     - blocks function
+     - The reference read's target is -2 (COFF/CF) Vref = -0.720 V, the
+       temperature follows from Vout - 2 R, and the datasheet states the ADC
+       span down to -0.75 V.
+     - wakeup bench, whose second read is a reference read (project row
+       reference_read at every corner); sequencer test "reference read"
+   * - BG-2
+     - Production trim on one reference read. One read carries 0.7 to
+       0.8 mV rms referred to Vref against a 1.2 mV step, so one read per
+       decision leaves up to about 2.9 mV (0.15 C at -40 C).
+     - erodes margin
+     - Each code is decided on the mean of 32 reference reads, with 3 sigma
+       of that mean in the budget. Paired use takes R averaged over at
+       least 16 reads.
+     - datasheet trim procedure; noise bench, reference read figure
+   * - BG-3
+     - CI time. A clean run took 175 to 178.5 CPU-min, and a reference bench
+       of three reads, a trim search by reference reads and the bandgap in
+       every read would have added about 50.
+     - blocks the CI time aim
+     - The transfer bench takes its code from the bandgap alone at 27 C and
+       reads the channel once at each corner, the reference read is the
+       wakeup bench's second read, the model bench runs no channel read, and
+       the simulated array drops its 23 shorted dummies.
+     - CI wall and CPU time in the README
+   * - BG-4
+     - A vdd_logic dip to 0.3 V leaves the trim flip-flops below their
+       characterised range, so a part trimmed to code 4 may come back at 36,
+       38 mV or 1.96 C off at -40 C, with valid high.
+     - blocks function
+     - A code-written flag, cleared by rst_n or supply_ok low and set by
+       trim_write, holds valid low while it is clear.
+     - sequencer test "dip without a trim write"
+   * - BG-5
+     - A first-order bandgap bows by about 1.7 mV at -40 C and 1.35 mV at
+       85 C. V0 and C2 absorb it on the transistors, but a model with a
+       fixed Vref would differ from them by about 0.3 C.
+     - blocks model_agreement
+     - The model carries Vref(T, code) fitted from the bandgap's own bench
+       at each corner and runs at the transistor reads' code.
+     - transfer bench (model_agreement), model bench (model_sweep)

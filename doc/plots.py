@@ -15,11 +15,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import model  # noqa: E402
 import readout  # noqa: E402
+import runs  # noqa: E402
+import transfer  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+VDD_LOGIC = {"tt": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}
 SIZE = (6.4, 3.6)
 
 
@@ -31,14 +33,13 @@ def error_plot(run, label, png):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = run / "model" / corner
-        reads = model.parse_model(readout.read_text(folder / "model.log"))
+        reads = runs.parse_model(readout.read_text(folder / "model.log"))
         temps = sorted(reads)
         errors = readout.errors(temps, [reads[temp] for temp in temps], readout.V0, readout.C2)
         axes.plot(temps, errors, color=COLOURS[corner], label=f"{corner}, model")
 
-        vdd_logic = float(readout.read_rows(folder / "read_27" / "channel_read.txt")[0][2])
-        channel = dict(model.channel_read(folder / f"read_{temp:g}" / "channel_read.txt", vdd_logic)
-                       for temp in model.READ_TEMPS)
+        reads_file = run / "transfer" / corner / "transfer_reads.txt"
+        channel = transfer.read_reads(reads_file, VDD_LOGIC[corner])
         points = sorted(channel)
         channel_errors = readout.errors(points, [channel[temp] for temp in points], readout.V0, readout.C2)
         axes.plot(points, channel_errors, "o", color=COLOURS[corner], label=f"{corner}, transistors")
@@ -59,7 +60,7 @@ def error_plot(run, label, png):
 # ------------------------------------------------------------------------------
 
 def waveform_plot(run, label, png):
-    rows = readout.read_wrdata(run / "model" / "tt" / "read_27" / "channel_waveform.txt", 2)
+    rows = readout.read_wrdata(run / "transfer" / "tt" / "read_27" / "channel_waveform.txt", 2)
     times = [1e6 * row[0] for row in rows]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     top.plot(times, [1e3 * row[1] for row in rows], color="tab:blue")

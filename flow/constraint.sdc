@@ -22,16 +22,22 @@ set_timing_derate -late  1.05
 # Ports
 # ------------------------------------------------------------------------------
 
-set asynchronous [get_ports {rst_n enable hold supply_ok}]
+set asynchronous [get_ports {rst_n enable hold supply_ok ref_read}]
+set clocked      [get_ports {trim_write trim[*]}]
 set outputs      [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 $outputs
 
-# The four inputs are asynchronous to clk (resets and synchronised levels), so
+# These inputs are asynchronous to clk (resets and synchronised levels), so
 # they get a delay bound from the port instead of a clocked budget, and no hold.
 set_max_delay 25 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
+
+# The trim write comes from the firmware's side of the same clock, settled
+# within 50 ns of the edge, as the outputs are.
+set_input_delay -max 50 -clock clk $clocked
+set_input_delay -min 0  -clock clk $clocked
 
 # The switches of the channel must see every output settled within 50 ns of
 # the edge.

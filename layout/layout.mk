@@ -14,7 +14,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout
 
-layout: $(LAYOUTS) build/extracted/npn_pair_active.spice
+layout: $(LAYOUTS) build/extracted/npn_pair_active.spice build/extracted/array_active.spice
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -zz -r $<
@@ -28,3 +28,9 @@ doc/%_layout.png: build/gds/%.gds layout/plot.py
 build/extracted/npn_pair_active.spice: build/gds/npn_pair.gds layout/active_devices.py
 	$(SIGNOFF) extract signoff/npn_pair.toml npn_pair
 	python3 layout/active_devices.py build/extracted/npn_pair.spice $@
+
+# The channel simulates the extracted array without its 23 shorted dummy
+# units, which carry no current and took 7 % of a read's device evaluations.
+build/extracted/array_active.spice: build/gds/array.gds layout/active_devices.py
+	$(SIGNOFF) extract signoff/array.toml array
+	python3 layout/active_devices.py build/extracted/array.spice $@ --model sg13_hv_pmos

@@ -10,10 +10,29 @@ Vlogic vdd_logic 0 PWL(0 0 200n {vdd_logic})
 * nine reads of 32 us, 1 us of power-down between them
 Venable_src enable_src 0 PULSE(0 {vdd_logic} 1u 2n 2n 32u 33u 9)
 Vhold_src   hold_src   0 0
+Vref_read_src ref_read_src 0 0
+* trim code written on the clk edge at 550 ns, after rst_n, before enable
+Vtrim_write_src trim_write_src 0 PWL(0 0 425n 0 427n {vdd_logic} 673n {vdd_logic} 675n 0)
 
 .control
 shell rm -f trim_reads.txt
-save outp outn valid
+* this sample's own trim code: vref 17 us into a first read at mid-code and
+* at the code that the design step points to, then the code between them
+save outp outn valid xchan.xcore.vref
+option temp=27
+tran 50n 18u
+meas tran vref_mid avg v(xchan.xcore.vref) from=17u to=18u
+let first = 32 + floor((1.2 - vref_mid)/1.2m + 0.5)
+alterparam trim_code = $&first
+reset
+tran 50n 18u
+meas tran vref_first avg v(xchan.xcore.vref) from=17u to=18u
+let step = (first ne 32)*(vref_first - vref_mid)/(first - 32 + (first eq 32)) + (first eq 32)*1.2m
+let code = first + floor((1.2 - vref_first)/step + 0.5)
+let code = code*(code ge 0)*(code le 63) + 63*(code gt 63)
+echo trim_code = $&code
+alterparam trim_code = $&code
+reset
 option temp=27
 tran 50n 297u
 let vout = v(outp) - v(outn)

@@ -142,6 +142,14 @@ def worst(values):
     return max(values, key=abs)
 
 
+def trim_code(trim_folder, test_folder):
+    """The sample's own trim code, which both of its runs must have found."""
+    codes = [readout.printed(folder / "run.log", ["trim_code"])["trim_code"] for folder in (trim_folder, test_folder)]
+    if codes[0] != codes[1] or not 0 <= codes[0] <= 63:
+        raise readout.BadInput(f"trim codes {codes[0]:g} and {codes[1]:g} of one sample")
+    return int(codes[0])
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -165,7 +173,7 @@ def main():
         high = [values[f"high_{unit}"] for unit in range(UNITS)]
         part_one[sample] = worst(unit_errors(low, high))
 
-    part_two, baseline = {}, None
+    part_two, codes, baseline = {}, {}, None
     if args.channels:
         trim_folder, test_folder, trim_nominal, test_nominal = simulate(
             [("channel_trim", args.channels, args.jobs), ("channel_test", args.channels, args.jobs),
@@ -176,13 +184,14 @@ def main():
         trims, tests = sample_folders(trim_folder, args.channels), sample_folders(test_folder, args.channels)
         for sample in trims:
             part_two[sample] = worst(channel_errors(trims[sample] / "trim_reads.txt", tests[sample] / "test_reads.txt", vdd_logic))
+            codes[sample] = trim_code(trims[sample], tests[sample])
 
     print()
-    print("sample  array alone (C)  channel (C)  channel less nominal (C)")
+    print("sample  array alone (C)  channel (C)  channel less nominal (C)  trim code")
     for sample, error in part_one.items():
         line = f"{sample:6d}  {error:+15.3f}"
         if sample in part_two:
-            line += f"  {part_two[sample]:+11.3f}  {part_two[sample] - baseline:+24.3f}"
+            line += f"  {part_two[sample]:+11.3f}  {part_two[sample] - baseline:+24.3f}  {codes[sample]:9d}"
         print(line)
     spread = [abs(value) for value in part_one.values()]
     print()

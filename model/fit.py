@@ -19,6 +19,8 @@ TNOM      = 27.0
 UNITS     = 18
 ORDER     = 3
 CAPACITORS = ("cin_p", "cin_n", "cf_p", "cf_n", "coff_p", "coff_n")
+CODES     = 64
+MID_CODE  = 32
 
 
 # ------------------------------------------------------------------------------
@@ -213,6 +215,69 @@ def fit_detector(log):
 
 
 # ------------------------------------------------------------------------------
+# Bandgap
+# ------------------------------------------------------------------------------
+
+def bandgap_table(path):
+    """Vref by temperature and code, from lines 'T code vref'."""
+    table = {}
+    for number, words in enumerate(readout.read_rows(path), 1):
+        try:
+            if len(words) != 3:
+                raise ValueError
+            temp, code, vref = float(words[0]), int(words[1]), float(words[2])
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not 'T code vref'") from None
+        if not 0 <= code < CODES or not math.isfinite(vref) or not 0.5 < vref < 2.0:
+            raise BadInput(f"{path}:{number}: code {code} or vref {vref} out of range")
+        if (temp, code) in table:
+            raise BadInput(f"{path}:{number}: code {code} twice at {temp:g} C")
+        table[(temp, code)] = vref
+    return table
+
+
+def fit_bandgap(folder):
+    """Vref(T, code) about the bench's trim code, so that the model is exact
+    there: Vref = mid + step (1 + step_tempco dt) (code - 32) + bow(dt)."""
+    folder = Path(folder)
+    code = int(readout.printed(folder / "run.log", ["trim_code"])["trim_code"])
+    table = bandgap_table(folder / "bandgap_table.txt")
+    temps = sorted({temp for temp, _ in table})
+    codes = sorted({entry for _, entry in table})
+    if min(temps) > -40 or max(temps) < 85 or len(temps) <= ORDER + 1 or len(codes) < 3 or code not in codes:
+        raise BadInput(f"{folder}: the table needs -40 to 85 C and three codes with the trim code {code}")
+    if any((temp, entry) not in table for temp in temps for entry in codes):
+        raise BadInput(f"{folder}: the table is not full")
+    offsets = [temp - TNOM for temp in temps]
+
+    # step at each temperature, least squares over the codes
+    mean_code = sum(codes) / len(codes)
+    steps = []
+    for temp in temps:
+        mean_vref = sum(table[(temp, entry)] for entry in codes) / len(codes)
+        steps.append(sum((entry - mean_code) * (table[(temp, entry)] - mean_vref) for entry in codes)
+                     / sum((entry - mean_code) ** 2 for entry in codes))
+    step, slope = polynomial_fit(offsets, steps, 1)
+    if step <= 0:
+        raise BadInput(f"{folder}: vref does not rise with the code")
+    step_tempco = slope / step
+
+    # the trim code's curve, less the step's own drift there
+    curve = polynomial_fit(offsets, [table[(temp, code)] - step * step_tempco * offset * (code - MID_CODE)
+                                     for temp, offset in zip(temps, offsets)])
+    residual = max(abs(polynomial(curve, offset) + step * step_tempco * offset * (code - MID_CODE)
+                       - table[(temp, code)]) for temp, offset in zip(temps, offsets))
+    return {"code": code, "mid": curve[0] - step * (code - MID_CODE), "step": step, "step_tempco": step_tempco,
+            "tempco": curve[1:], "residual": residual}
+
+
+def vref(bandgap, temp, code):
+    offset = temp - TNOM
+    return (bandgap["mid"] + bandgap["step"] * (1.0 + bandgap["step_tempco"] * offset) * (code - MID_CODE)
+            + offset * (bandgap["tempco"][0] + offset * (bandgap["tempco"][1] + offset * bandgap["tempco"][2])))
+
+
+# ------------------------------------------------------------------------------
 # Parameter package
 # ------------------------------------------------------------------------------
 
@@ -224,7 +289,7 @@ def array(values):
     return "'{" + ", ".join(real(value) for value in values) + "}"
 
 
-def package(npn, units, caps, trip, source):
+def package(npn, units, caps, trip, bandgap, source):
     """SystemVerilog text of the parameter package."""
     lines = [
         "// " + "-" * 77,
@@ -256,6 +321,12 @@ def package(npn, units, caps, trip, source):
         "    // vdd_logic detector",
         f"    const real DETECTOR_TRIP = {real(trip)};",
         "",
+        f"    // bandgap, exact at code {bandgap['code']}",
+        f"    const real VREF_MID          = {real(bandgap['mid'])};",
+        f"    const real VREF_STEP         = {real(bandgap['step'])};",
+        f"    const real VREF_STEP_TEMPCO  = {real(bandgap['step_tempco'])};",
+        f"    const real VREF_TEMPCO [0:2] = {array(bandgap['tempco'])};",
+        "",
         "endpackage",
         "",
     ]
@@ -263,10 +334,12 @@ def package(npn, units, caps, trip, source):
 
 
 def fit(folders, decks):
-    """Parameters from the run folders of the npn, array, caps and detector decks."""
+    """Parameters from the run folders of the npn, array, caps, detector and
+    bandgap decks."""
     npn = fit_npn(npn_sweep(Path(folders["npn"]) / "npn_sweep.txt", decks["npn"]),
                   npn_sweep(Path(folders["npn_scaled"]) / "npn_sweep.txt", decks["npn_scaled"]))
     units = fit_array(Path(folders["array"]) / "array_units.txt")
     caps = fit_caps(Path(folders["caps"]) / "run.log")
     trip = fit_detector(Path(folders["detector"]) / "run.log")
-    return npn, units, caps, trip
+    bandgap = fit_bandgap(folders["bandgap"])
+    return npn, units, caps, trip, bandgap

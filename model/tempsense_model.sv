@@ -170,21 +170,51 @@ module tempsense_core_model (
 endmodule
 
 // -----------------------------------------------------------------------------
+// Bandgap
+// -----------------------------------------------------------------------------
+
+module tempsense_bandgap_model (
+    input  real        temperature,
+    input  logic       pwr,
+    input  logic [5:0] code,
+    output real        vref
+);
+
+    import tempsense_parameters::*;
+
+    localparam real TNOM = 27.0;
+    localparam int  MID  = 32;
+
+    function automatic real level(input real t, input int trim);
+        real dt;
+        dt = t - TNOM;
+        return VREF_MID + VREF_STEP * (1.0 + VREF_STEP_TEMPCO * dt) * (trim - MID)
+             + dt * (VREF_TEMPCO[0] + dt * (VREF_TEMPCO[1] + dt * VREF_TEMPCO[2]));
+    endfunction
+
+    always @(pwr, code, temperature)
+        vref = pwr ? level(temperature, int'(code)) : 0.0;
+
+endmodule
+
+// -----------------------------------------------------------------------------
 // Channel: the sequencer RTL around the analog core
 // -----------------------------------------------------------------------------
 
 module tempsense_model (
-    input  real  vdd,
-    input  real  vdd_logic,
-    input  logic clk,
-    input  logic rst_n,
-    input  logic enable,
-    input  logic hold,
-    input  real  vref,
-    input  real  temperature,
-    output real  outp,
-    output real  outn,
-    output logic valid
+    input  real        vdd,
+    input  real        vdd_logic,
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       hold,
+    input  logic       ref_read,
+    input  logic       trim_write,
+    input  logic [5:0] trim,
+    input  real        temperature,
+    output real        outp,
+    output real        outn,
+    output logic       valid
 );
 
     import tempsense_parameters::*;
@@ -192,13 +222,20 @@ module tempsense_model (
     logic        supply_ok;
     logic        pwr, az, integ, samp, xa, xb, chop, off;
     logic [17:0] s;
+    logic [5:0]  code;
+    real         vref;
 
     // vdd_logic detector in the vdd domain
     assign supply_ok = vdd_logic > DETECTOR_TRIP;
 
     sequencer sequencer (
-        .clk, .rst_n, .enable, .hold, .supply_ok,
-        .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid
+        .clk, .rst_n, .enable, .hold, .supply_ok, .ref_read, .trim_write, .trim,
+        .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid, .code
+    );
+
+    tempsense_bandgap_model bandgap (
+        .temperature, .pwr, .code,
+        .vref
     );
 
     tempsense_core_model core (

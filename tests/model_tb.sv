@@ -7,32 +7,35 @@
 module model_tb;
 
     import sequencer_table::*;
-    import tempsense_parameters::DETECTOR_TRIP;
+    import tempsense_parameters::*;
 
-    localparam real PERIOD     = 250.0;     // ns
-    localparam int  LIMIT      = 40000;     // cycles of a test
-    localparam real BAND       = 0.5;       // C, read against the model input
-    localparam real HOLD_LIMIT = 1.0e-3;    // V, output after a read with hold
-    localparam real KELVIN     = 273.15;
-    localparam real TRIM       = 27.0;      // C
-    localparam real VDD        = 3.3;
-    localparam real VDD_LOGIC  = 1.2;
-    localparam real VREF       = 1.2;
+    localparam real PERIOD          = 250.0;     // ns
+    localparam int  LIMIT           = 40000;     // cycles of a test
+    localparam real BAND            = 0.5;       // C, read against the model input
+    localparam real HOLD_LIMIT      = 1.0e-3;    // V, output after a read with hold
+    localparam real REFERENCE_LIMIT = 1.0e-6;    // V, reference read against its formula
+    localparam real KELVIN          = 273.15;
+    localparam real TRIM            = 27.0;      // C
+    localparam real VDD             = 3.3;
+    localparam real VDD_LOGIC       = 1.2;
+    localparam real VREF            = 1.2;
 
-    real  vdd         = VDD;
-    real  vdd_logic   = VDD_LOGIC;
-    real  vref        = VREF;
-    real  temperature = TRIM;
-    real  outp, outn;
-    logic clk         = 1'b0;
-    logic rst_n       = 1'b0;
-    logic enable      = 1'b0;
-    logic hold        = 1'b0;
-    logic valid;
+    real        vdd         = VDD;
+    real        vdd_logic   = VDD_LOGIC;
+    real        temperature = TRIM;
+    real        outp, outn;
+    logic       clk         = 1'b0;
+    logic       rst_n       = 1'b0;
+    logic       enable      = 1'b0;
+    logic       hold        = 1'b0;
+    logic       ref_read    = 1'b0;
+    logic       trim_write  = 1'b0;
+    logic [5:0] trim        = 6'd0;
+    logic       valid;
 
     tempsense_model channel (
-        .vdd, .vdd_logic, .clk, .rst_n, .enable, .hold, .vref, .temperature,
-        .outp, .outn, .valid
+        .vdd, .vdd_logic, .clk, .rst_n, .enable, .hold, .ref_read, .trim_write, .trim,
+        .temperature, .outp, .outn, .valid
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -64,6 +67,53 @@ module model_tb;
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
+
+    // -------------------------------------------------------------------------
+    // Bandgap code
+    // -------------------------------------------------------------------------
+
+    // Vref of the fitted bandgap, and the code nearest VREF at 27 C, which
+    // every reset writes as the production trim would
+    function automatic real bandgap(input real t, input int code);
+        real dt;
+        dt = t - TRIM;
+        return VREF_MID + VREF_STEP * (1.0 + VREF_STEP_TEMPCO * dt) * (code - 32)
+             + dt * (VREF_TEMPCO[0] + dt * (VREF_TEMPCO[1] + dt * VREF_TEMPCO[2]));
+    endfunction
+
+    function automatic logic [5:0] trimmed_code();
+        int code;
+        code = 32 + $rtoi((VREF - VREF_MID) / VREF_STEP + 64.5) - 64;
+        return code < 0 ? 6'd0 : code > 63 ? 6'd63 : 6'(code);
+    endfunction
+
+    logic [5:0] code       = 6'd32;
+    bit         read_valid = 1'b1;
+
+    task automatic write_code(input logic [5:0] value);
+        @(negedge clk);
+        trim       = value;
+        trim_write = 1'b1;
+        @(negedge clk);
+        trim_write = 1'b0;
+        trim       = ~value;
+        code       = value;
+    endtask
+
+    // trim_write over the next rising edge, from a time midway between edges
+    task automatic write_next_edge(input logic [5:0] value);
+        trim       = value;
+        trim_write = 1'b1;
+        code       = value;
+        fork
+            begin
+                @(posedge clk);
+                #10;
+                trim_write = 1'b0;
+                trim       = ~value;
+            end
+        join_none
+    endtask
 
     // -------------------------------------------------------------------------
     // Output watch
@@ -117,9 +167,10 @@ module model_tb;
         end
     endtask
 
-    task automatic start_read(input real degrees, input bit frozen);
+    task automatic start_read(input real degrees, input int mode);
         temperature = degrees;
-        hold        = frozen;
+        hold        = mode == HOLD;
+        ref_read    = mode == REFERENCE;
         @(negedge clk);
         enable     = 1'b1;
         read_start = $realtime;
@@ -128,37 +179,47 @@ module model_tb;
 
     // Compare cycles first .. last, sampled 10 ns after each rising edge;
     // the caller is 10 ns past the edge of cycle first.
-    task automatic check_cycles(input int first, input int last, input int p, input bit frozen);
+    task automatic check_cycles(input int first, input int last, input int p, input int mode);
         logic [26:0] want;
         for (int n = first; n <= last; n++) begin
             if (n > first) begin
                 @(posedge clk);
                 #10;
             end
-            want = expected(n, p, frozen);
+            want = expected(n, p, mode);
+            want[0] &= read_valid;
             checks++;
             if (lines() !== want)
-                fail($sformatf("cycle %0d p %0d hold %0d\n  got  %s\n  want %s",
-                               n, p, frozen, show(lines()), show(want)));
+                fail($sformatf("cycle %0d p %0d %s read\n  got  %s\n  want %s",
+                               n, p, mode_name(mode), show(lines()), show(want)));
         end
     endtask
 
-    // output at the end of a read, within the band of the model input or,
-    // with hold, near zero
-    task automatic check_output(input int p, input bit frozen);
+    // output at the end of a read, within the band of the model input, near
+    // zero with hold, and at -(COFF/CF) Vref from each side in a reference read
+    task automatic check_output(input int p, input int mode);
         real vout;
         real reading;
+        real reference;
         vout = outp - outn;
 
         checks++;
         if (valid !== 1'b1)
             fail($sformatf("no valid at the end of the read on p %0d", p));
 
-        if (frozen) begin
+        if (mode == HOLD) begin
             checks++;
             if (magnitude(vout) > HOLD_LIMIT)
                 fail($sformatf("output %0.6f V after a read with hold on p %0d", vout, p));
             $display("read p %2d with hold: vout %0.6f V", p, vout);
+        end else if (mode == REFERENCE) begin
+            reference = -(COFF_P / CF_P + COFF_N / CF_N) * bandgap(temperature, int'(code));
+            checks++;
+            if (magnitude(vout - reference) > REFERENCE_LIMIT)
+                fail($sformatf("reference read %0.6f V at %0.2f C on code %0d, expected %0.6f V",
+                               vout, temperature, code, reference));
+            $display("reference read p %2d at %7.2f C on code %2d: vout %0.6f V, expected %0.6f V",
+                     p, temperature, code, vout, reference);
         end else if (trimmed) begin
             reading = read_temperature(vout);
             checks++;
@@ -206,19 +267,19 @@ module model_tb;
         idle(cycles, "in power-down");
     endtask
 
-    task automatic full_read(input int p, input bit frozen, input real degrees);
-        start_read(degrees, frozen);
-        check_cycles(0, 124, p, frozen);
-        check_output(p, frozen);
+    task automatic full_read(input int p, input int mode, input real degrees);
+        start_read(degrees, mode);
+        check_cycles(0, 124, p, mode);
+        check_output(p, mode);
         stop_read(8);
     endtask
 
     // gain from one read at 27 C
     task automatic trim_read(input int p);
         real vout;
-        start_read(TRIM, 1'b0);
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        start_read(TRIM, NORMAL);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         vout = outp - outn;
         checks++;
         if (vout + v0 <= 0.0) begin
@@ -238,14 +299,17 @@ module model_tb;
     endtask
 
     task automatic do_reset();
-        rst_n     = 1'b0;
-        enable    = 1'b0;
-        hold      = 1'b0;
-        vdd_logic = VDD_LOGIC;
+        rst_n      = 1'b0;
+        enable     = 1'b0;
+        hold       = 1'b0;
+        ref_read   = 1'b0;
+        trim_write = 1'b0;
+        vdd_logic  = VDD_LOGIC;
         repeat (3) @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(posedge clk);
+        write_code(trimmed_code());
     endtask
 
     // -------------------------------------------------------------------------
@@ -261,13 +325,13 @@ module model_tb;
         p = stepped(p);
         expect_pointer(p);
         foreach (degrees[read]) begin
-            full_read(p, 1'b0, degrees[read]);
+            full_read(p, NORMAL, degrees[read]);
             p = stepped(p);
             expect_pointer(p);
         end
         expect_pointer(0);
         for (int read = 0; read < 3; read++) begin
-            full_read(p, 1'b1, TRIM);
+            full_read(p, HOLD, TRIM);
             p = stepped(p);
             expect_pointer(p);
         end
@@ -283,7 +347,7 @@ module model_tb;
         expect_pointer(p);
         for (int read = 0; read < 9; read++) begin
             seen = {seen, $sformatf(" %0d", channel.sequencer.pointer)};
-            full_read(p, 1'b0, TRIM);
+            full_read(p, NORMAL, TRIM);
             p = stepped(p);
             expect_pointer(p);
 
@@ -299,7 +363,8 @@ module model_tb;
         expect_pointer(0);
         @(negedge clk);
         rst_n = 1'b1;
-        full_read(0, 1'b0, TRIM);
+        write_code(trimmed_code());
+        full_read(0, NORMAL, TRIM);
         expect_pointer(4);
     endtask
 
@@ -313,13 +378,13 @@ module model_tb;
         trim_read(p);
         p = stepped(p);
         for (int degrees = -40; degrees <= 85; degrees += 5) begin
-            full_read(p, 1'b0, real'(degrees));
+            full_read(p, NORMAL, real'(degrees));
             p = stepped(p);
             expect_pointer(p);
         end
 
         // trim temperature on another unit
-        full_read(p, 1'b0, TRIM);
+        full_read(p, NORMAL, TRIM);
         expect_pointer(stepped(p));
     endtask
 
@@ -333,8 +398,8 @@ module model_tb;
 
         trim_read(p);
         p = stepped(p);
-        start_read(-40.0, 1'b0);
-        check_cycles(0, 60, p, 1'b0);
+        start_read(-40.0, NORMAL);
+        check_cycles(0, 60, p, NORMAL);
         #40;
         enable = 1'b0;
         #1;
@@ -344,8 +409,8 @@ module model_tb;
 
         // 50 ns before the next edge, so cycle 0 falls on the third edge
         await_cycle_zero("enable pulse");
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(4);
         expect_pointer(stepped(p));
     endtask
@@ -363,8 +428,8 @@ module model_tb;
         trim_read(p);
         p = stepped(p);
         foreach (targets[t]) begin
-            start_read(degrees[t], 1'b0);
-            check_cycles(0, targets[t], p, 1'b0);
+            start_read(degrees[t], NORMAL);
+            check_cycles(0, targets[t], p, NORMAL);
             drop_enable({"abort in ", phases[t]});
             idle(8, {"after an abort in ", phases[t]});
 
@@ -378,7 +443,7 @@ module model_tb;
 
             // carry on from the pointer reached, so one miss is counted once
             p = channel.sequencer.pointer < UNITS ? int'(channel.sequencer.pointer) : 0;
-            full_read(p, 1'b0, degrees[t]);
+            full_read(p, NORMAL, degrees[t]);
             p = stepped(p);
             expect_pointer(p);
         end
@@ -391,13 +456,13 @@ module model_tb;
         bit  early[5]   = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
         bit  late[5]    = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
         real degrees[5] = '{85.0, -40.0, 27.0, -40.0, 85.0};
-        bit  level;
+        int  mode;
 
         trim_read(p);
         p = stepped(p);
         foreach (early[read]) begin
-            level = hold;
-            start_read(degrees[read], level);
+            mode = mode_of(hold, ref_read);
+            start_read(degrees[read], mode);
             fork
                 begin
                     #(read_start + 20100.0 - $realtime);
@@ -406,8 +471,8 @@ module model_tb;
                     hold = late[read];
                 end
             join_none
-            check_cycles(0, 124, p, level);
-            check_output(p, level);
+            check_cycles(0, 124, p, mode);
+            check_output(p, mode);
             stop_read(8);
             p = stepped(p);
             expect_pointer(p);
@@ -424,9 +489,9 @@ module model_tb;
         trim_read(p);
         p = stepped(p);
         foreach (gaps[g]) begin
-            start_read(degrees[g], 1'b0);
-            check_cycles(0, 124, p, 1'b0);
-            check_output(p, 1'b0);
+            start_read(degrees[g], NORMAL);
+            check_cycles(0, 124, p, NORMAL);
+            check_output(p, NORMAL);
             drop_enable("enable");
             p = stepped(p);
             expect_pointer(p);
@@ -434,23 +499,23 @@ module model_tb;
             enable     = 1'b1;
             read_start = $realtime;
             await_cycle_zero($sformatf("a gap of %0.0f ns", gaps[g]));
-            check_cycles(0, 124, p, 1'b0);
-            check_output(p, 1'b0);
+            check_cycles(0, 124, p, NORMAL);
+            check_output(p, NORMAL);
             stop_read(8);
             p = stepped(p);
             expect_pointer(p);
         end
 
         // 200 ns gap after an abort in transfer 1
-        start_read(-20.0, 1'b0);
-        check_cycles(0, 72, p, 1'b0);
+        start_read(-20.0, NORMAL);
+        check_cycles(0, 72, p, NORMAL);
         drop_enable("abort in transfer 1");
         #199;
         enable     = 1'b1;
         read_start = $realtime;
         await_cycle_zero("a gap of 200 ns after an abort");
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(8);
         p = stepped(p);
         expect_pointer(p);
@@ -461,7 +526,8 @@ module model_tb;
     // -------------------------------------------------------------------------
 
     // vdd_logic at level for whole cycles from a time within the read, then
-    // the read must start again from cycle 0
+    // the read must start again from cycle 0; the code is written again as
+    // soon as vdd_logic returns, so the restarted read reaches valid
     task automatic supply_dip(input real at, input int cycles, input real level);
         #(read_start + at - $realtime);
         vdd_logic = level;
@@ -470,6 +536,7 @@ module model_tb;
         idle(cycles, "during a vdd_logic dip");
         #(read_start + at + cycles * PERIOD - $realtime);
         vdd_logic = VDD_LOGIC;
+        write_next_edge(code);
         await_cycle_zero("a vdd_logic dip");
     endtask
 
@@ -482,40 +549,41 @@ module model_tb;
         p = stepped(p);
 
         // 1 us without vdd_logic at 31 us, after valid and the pointer step
-        start_read(85.0, 1'b0);
-        check_cycles(0, 121, p, 1'b0);
+        start_read(85.0, NORMAL);
+        check_cycles(0, 121, p, NORMAL);
         supply_dip(31000.0, 4, 0.0);
         p = stepped(p);
         expect_pointer(p);
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(8);
         p = stepped(p);
         expect_pointer(p);
 
         // 1 us below the trip at 18 us, in transfer 1
-        start_read(-40.0, 1'b0);
-        check_cycles(0, 68, p, 1'b0);
+        start_read(-40.0, NORMAL);
+        check_cycles(0, 68, p, NORMAL);
         supply_dip(18000.0, 4, below);
         expect_pointer(p);
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(8);
         p = stepped(p);
         expect_pointer(p);
 
         // 150 ns below the trip between two edges during sample 1
-        start_read(27.0, 1'b0);
-        check_cycles(0, 60, p, 1'b0);
+        start_read(27.0, NORMAL);
+        check_cycles(0, 60, p, NORMAL);
         #40;
         vdd_logic = below;
         #1;
         expect_cleared("vdd_logic pulse");
         #149;
         vdd_logic = VDD_LOGIC;
+        write_next_edge(code);
         await_cycle_zero("a vdd_logic pulse");
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(8);
         p = stepped(p);
         expect_pointer(p);
@@ -530,15 +598,16 @@ module model_tb;
         @(negedge clk);
         vdd_logic  = VDD_LOGIC;
         read_start = $realtime;
+        write_next_edge(code);
         await_cycle_zero("vdd_logic return");
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(8);
         p = stepped(p);
         expect_pointer(p);
 
         // a sag that stays above the trip leaves the read running
-        start_read(-20.0, 1'b0);
+        start_read(-20.0, NORMAL);
         fork
             begin
                 #(read_start + 18000.0 - $realtime);
@@ -547,11 +616,68 @@ module model_tb;
                 vdd_logic = VDD_LOGIC;
             end
         join_none
-        check_cycles(0, 124, p, 1'b0);
-        check_output(p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
+        check_output(p, NORMAL);
         stop_read(8);
         p = stepped(p);
         expect_pointer(p);
+
+        // a dip in power-down, then a read without a write: valid stays low
+        @(negedge clk);
+        vdd_logic = below;
+        repeat (4) @(negedge clk);
+        vdd_logic  = VDD_LOGIC;
+        read_valid = 1'b0;
+        start_read(85.0, NORMAL);
+        check_cycles(0, 124, p, NORMAL);
+        repeat (100) begin
+            @(posedge clk);
+            #10;
+            checks++;
+            if (valid !== 1'b0)
+                fail("valid after a vdd_logic dip without a write");
+        end
+        stop_read(8);
+        p = stepped(p);
+
+        // a write, and the next read reaches valid on the same output
+        write_code(code);
+        read_valid = 1'b1;
+        full_read(p, NORMAL, 85.0);
+        expect_pointer(stepped(p));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Reference read
+    // -------------------------------------------------------------------------
+
+    // Reference reads on codes that tell every bit apart, at three
+    // temperatures, then a read with hold as well, which is a hold read.
+    task automatic test_reference();
+        int         p = 0;
+        logic [5:0] codes[5]   = '{6'd32, 6'd0, 6'd63, 6'b110100, 6'b001011};
+        real        degrees[3] = '{-40.0, 27.0, 85.0};
+
+        foreach (codes[index]) begin
+            write_code(codes[index]);
+            foreach (degrees[read]) begin
+                full_read(p, REFERENCE, degrees[read]);
+                p = stepped(p);
+                expect_pointer(p);
+            end
+        end
+
+        temperature = 27.0;
+        hold        = 1'b1;
+        ref_read    = 1'b1;
+        @(negedge clk);
+        enable     = 1'b1;
+        read_start = $realtime;
+        await_cycle_zero("enable");
+        check_cycles(0, 124, p, HOLD);
+        check_output(p, HOLD);
+        stop_read(8);
+        expect_pointer(stepped(p));
     endtask
 
     // -------------------------------------------------------------------------
@@ -563,15 +689,16 @@ module model_tb;
         if (!$value$plusargs("v0=%f", v0) || !$value$plusargs("c2=%f", c2))
             fail("no readout constants (+v0=, +c2=)");
         do_reset();
-        if (test == "table")        test_table();
-        else if (test == "pointer") test_pointer();
-        else if (test == "readout") test_readout();
-        else if (test == "pulse")   test_pulse();
-        else if (test == "abort")   test_abort();
-        else if (test == "hold")    test_hold();
-        else if (test == "restart") test_restart();
-        else if (test == "supply")  test_supply();
-        else                        fail({"unknown test ", test});
+        if (test == "table")          test_table();
+        else if (test == "pointer")   test_pointer();
+        else if (test == "readout")   test_readout();
+        else if (test == "pulse")     test_pulse();
+        else if (test == "abort")     test_abort();
+        else if (test == "hold")      test_hold();
+        else if (test == "restart")   test_restart();
+        else if (test == "supply")    test_supply();
+        else if (test == "reference") test_reference();
+        else                          fail({"unknown test ", test});
         if (checks == 0)
             fail("no check ran");
         $display("test = %s", test);

@@ -8,24 +8,39 @@ package sequencer_table;
 
     localparam int UNITS = 18;
 
+    // kinds of read, as taken at cycle 0; hold wins over ref_read
+    localparam int NORMAL    = 0;
+    localparam int HOLD      = 1;
+    localparam int REFERENCE = 2;
+
+    function automatic int mode_of(input logic hold, input logic ref_read);
+        return hold ? HOLD : ref_read ? REFERENCE : NORMAL;
+    endfunction
+
+    function automatic string mode_name(input int mode);
+        return mode == HOLD ? "hold" : mode == REFERENCE ? "reference" : "normal";
+    endfunction
+
     function automatic logic [17:0] only(input int unit);
         return 18'b1 << (unit % UNITS);
     endfunction
 
     // lines of cycle n on pointer p, in the order of the output vector:
     // pwr az int samp xa xb chop off s17 .. s0 valid
-    function automatic logic [26:0] expected(input int n, input int p, input bit frozen);
+    function automatic logic [26:0] expected(input int n, input int p, input int mode);
         logic [17:0] steer;
         logic        off_line;
 
-        if (n < 32)       steer = 18'h15555;
-        else if (frozen)  steer = only(p);
-        else if (n < 66)  steer = only(p);
-        else if (n < 82)  steer = ~only(p + 1);
-        else if (n < 98)  steer = ~only(p + 3);
-        else              steer = only(p + 2);
+        if (n < 32)               steer = 18'h15555;
+        else if (mode != NORMAL)  steer = only(p);
+        else if (n < 66)          steer = only(p);
+        else if (n < 82)          steer = ~only(p + 1);
+        else if (n < 98)          steer = ~only(p + 3);
+        else                      steer = only(p + 2);
 
-        off_line = frozen || !(n >= 66 && n < 98);
+        if (mode == HOLD)           off_line = 1'b1;
+        else if (mode == REFERENCE) off_line = n < 66;
+        else                        off_line = !(n >= 66 && n < 98);
 
         return {1'b1,
                 n < 48,

@@ -8,20 +8,26 @@ module sequencer_tb;
 
     import sequencer_table::*;
 
-    localparam real PERIOD = 250.0;
+    localparam real        PERIOD  = 250.0;
+    localparam logic [5:0] MID     = 6'd32;
+    localparam logic [5:0] WRITTEN = 6'd45;
 
-    logic clk       = 1'b0;
-    logic rst_n     = 1'b0;
-    logic enable    = 1'b0;
-    logic hold      = 1'b0;
-    logic supply_ok = 1'b1;
+    logic       clk        = 1'b0;
+    logic       rst_n      = 1'b0;
+    logic       enable     = 1'b0;
+    logic       hold       = 1'b0;
+    logic       supply_ok  = 1'b1;
+    logic       ref_read   = 1'b0;
+    logic       trim_write = 1'b0;
+    logic [5:0] trim       = 6'd0;
 
     logic        pwr, az, integ, samp, xa, xb, chop, off, valid;
     logic [17:0] s;
+    logic [5:0]  code;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .hold, .supply_ok,
-        .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid
+        .clk, .rst_n, .enable, .hold, .supply_ok, .ref_read, .trim_write, .trim,
+        .pwr, .az, .integ, .samp, .xa, .xb, .chop, .off, .s, .valid, .code
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -42,6 +48,45 @@ module sequencer_tb;
     function automatic logic [26:0] lines();
         return {pwr, az, integ, samp, xa, xb, chop, off, s, valid};
     endfunction
+
+    // code on the lines through a read and the power-down after it, and
+    // whether valid may rise in that read
+    logic [5:0] read_code  = MID;
+    bit         read_valid = 1'b1;
+
+    task automatic expect_code(input string where);
+        checks++;
+        if (code !== read_code)
+            fail($sformatf("code %b %s, expected %b", code, where, read_code));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Trim writes
+    // -------------------------------------------------------------------------
+
+    // trim_write high over one rising edge, from the falling edge before it
+    task automatic write_trim(input logic [5:0] value);
+        @(negedge clk);
+        trim       = value;
+        trim_write = 1'b1;
+        @(negedge clk);
+        trim_write = 1'b0;
+        trim       = ~value;
+    endtask
+
+    // the same from now, which must be midway between edges, without waiting
+    task automatic write_next_edge(input logic [5:0] value);
+        trim       = value;
+        trim_write = 1'b1;
+        fork
+            begin
+                @(posedge clk);
+                #10;
+                trim_write = 1'b0;
+                trim       = ~value;
+            end
+        join_none
+    endtask
 
     // Times within a read run from the rise of enable, which comes midway
     // between clock edges, so no event of a test meets an edge.
@@ -69,20 +114,22 @@ module sequencer_tb;
 
     // Compare cycles first .. last, sampled 10 ns after each rising edge;
     // the caller is 10 ns past the edge of cycle first.
-    task automatic check_cycles(input int first, input int last, input int p, input bit frozen);
+    task automatic check_cycles(input int first, input int last, input int p, input int mode);
         logic [26:0] want;
         for (int n = first; n <= last; n++) begin
             if (n > first) begin
                 @(posedge clk);
                 #10;
             end
-            want = expected(n, p, frozen);
+            want = expected(n, p, mode);
+            want[0] &= read_valid;
             checks++;
             if (lines() !== want)
-                fail($sformatf("cycle %0d p %0d hold %0d\n  got  %s\n  want %s",
-                               n, p, frozen, show(lines()), show(want)));
+                fail($sformatf("cycle %0d p %0d %s read\n  got  %s\n  want %s",
+                               n, p, mode_name(mode), show(lines()), show(want)));
             if (samp + xa + xb > 1)
                 fail($sformatf("cycle %0d: two CIN switches closed", n));
+            expect_code($sformatf("in cycle %0d", n));
         end
     endtask
 
@@ -99,13 +146,15 @@ module sequencer_tb;
             checks++;
             if (lines() !== 27'd0)
                 fail($sformatf("output in power-down: %s", show(lines())));
+            expect_code("in power-down");
         end
     endtask
 
-    task automatic full_read(input int p, input bit frozen);
-        hold = frozen;
+    task automatic full_read(input int p, input int mode);
+        hold     = mode == HOLD;
+        ref_read = mode == REFERENCE;
         start_read();
-        check_cycles(0, 124, p, frozen);
+        check_cycles(0, 124, p, mode);
         stop_read(8);
     endtask
 
@@ -122,15 +171,21 @@ module sequencer_tb;
                            cause, show(lines()), dut.count));
     endtask
 
+    // every reset is followed by a write, as firmware does, so valid rises
     task automatic do_reset();
-        rst_n     = 1'b0;
-        enable    = 1'b0;
-        hold      = 1'b0;
-        supply_ok = 1'b1;
+        rst_n      = 1'b0;
+        enable     = 1'b0;
+        hold       = 1'b0;
+        ref_read   = 1'b0;
+        trim_write = 1'b0;
+        supply_ok  = 1'b1;
         repeat (3) @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(posedge clk);
+        write_trim(WRITTEN);
+        read_code  = WRITTEN;
+        read_valid = 1'b1;
     endtask
 
     // -------------------------------------------------------------------------
@@ -140,12 +195,12 @@ module sequencer_tb;
     task automatic test_table();
         int p = 0;
         for (int read = 0; read < 6; read++) begin
-            full_read(p, 1'b0);
+            full_read(p, NORMAL);
             p = (p + 4) % UNITS;
             expect_pointer(p);
         end
         for (int read = 0; read < 3; read++) begin
-            full_read(p, 1'b1);
+            full_read(p, HOLD);
             p = (p + 4) % UNITS;
             expect_pointer(p);
         end
@@ -156,7 +211,7 @@ module sequencer_tb;
         string seen = "";
         for (int read = 0; read < 12; read++) begin
             seen = {seen, $sformatf(" %0d", dut.pointer)};
-            full_read(p, 1'b0);
+            full_read(p, NORMAL);
             p = (p + 4) % UNITS;
             expect_pointer(p);
 
@@ -172,7 +227,8 @@ module sequencer_tb;
         expect_pointer(0);
         @(negedge clk);
         rst_n = 1'b1;
-        full_read(0, 1'b0);
+        write_trim(WRITTEN);
+        full_read(0, NORMAL);
         expect_pointer(4);
     endtask
 
@@ -181,7 +237,7 @@ module sequencer_tb;
         int p = 0;
         hold = 1'b0;
         start_read();
-        check_cycles(0, 60, p, 1'b0);
+        check_cycles(0, 60, p, NORMAL);
         #40;
         enable = 1'b0;
         #1;
@@ -191,7 +247,7 @@ module sequencer_tb;
 
         // 50 ns before the next edge, so cycle 0 falls on the third edge
         await_cycle_zero("enable pulse");
-        check_cycles(0, 124, p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
         stop_read(4);
         expect_pointer(4);
     endtask
@@ -208,7 +264,7 @@ module sequencer_tb;
             hold = 1'b0;
             start_read();
             edge_time = $realtime - 10.0 + targets[t] * PERIOD;
-            check_cycles(0, targets[t] - 1, p, 1'b0);
+            check_cycles(0, targets[t] - 1, p, NORMAL);
             #(edge_time - $realtime + offsets[o]);
             enable = 1'b0;
             repeat (3) @(posedge clk);
@@ -253,14 +309,14 @@ module sequencer_tb;
         // an illegal value forced during a read steers as unit 0
         hold = 1'b0;
         start_read();
-        check_cycles(0, 20, 0, 1'b0);
+        check_cycles(0, 20, 0, NORMAL);
         @(negedge clk);
         force dut.pointer = 5'd27;
         #1;
         release dut.pointer;
         @(posedge clk);
         #10;
-        check_cycles(21, 124, 0, 1'b0);
+        check_cycles(21, 124, 0, NORMAL);
         stop_read(2);
         expect_pointer(4);
     endtask
@@ -275,11 +331,11 @@ module sequencer_tb;
         int p = 0;
         bit early[5] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
         bit late[5]  = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
-        bit level;
+        int mode;
 
         hold = 1'b0;
         foreach (early[read]) begin
-            level = hold;
+            mode = mode_of(hold, ref_read);
             start_read();
             fork
                 begin
@@ -289,7 +345,7 @@ module sequencer_tb;
                     hold = late[read];
                 end
             join_none
-            check_cycles(0, 124, p, level);
+            check_cycles(0, 124, p, mode);
             stop_read(8);
             p = (p + 4) % UNITS;
             expect_pointer(p);
@@ -301,7 +357,8 @@ module sequencer_tb;
     // -------------------------------------------------------------------------
 
     // supply_ok low for whole cycles from a time within the read, then the
-    // read must start again from cycle 0
+    // read must start again from cycle 0; the code is written again as soon
+    // as supply_ok returns, so the restarted read reaches valid
     task automatic supply_dip(input real at, input int cycles);
         #(read_start + at - $realtime);
         supply_ok = 1'b0;
@@ -316,6 +373,7 @@ module sequencer_tb;
         end
         #(read_start + at + cycles * PERIOD - $realtime);
         supply_ok = 1'b1;
+        write_next_edge(read_code);
         await_cycle_zero("supply dip");
     endtask
 
@@ -325,36 +383,37 @@ module sequencer_tb;
 
         // 1 us at 31 us, after valid and after the pointer step
         start_read();
-        check_cycles(0, 121, p, 1'b0);
+        check_cycles(0, 121, p, NORMAL);
         supply_dip(31000.0, 4);
         p = (p + 4) % UNITS;
         expect_pointer(p);
-        check_cycles(0, 124, p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
         stop_read(8);
         p = (p + 4) % UNITS;
         expect_pointer(p);
 
         // 1 us at 18 us, in transfer 1: valid only after a whole new read
         start_read();
-        check_cycles(0, 68, p, 1'b0);
+        check_cycles(0, 68, p, NORMAL);
         supply_dip(18000.0, 4);
         expect_pointer(p);
-        check_cycles(0, 124, p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
         stop_read(8);
         p = (p + 4) % UNITS;
         expect_pointer(p);
 
         // 150 ns between two edges during sample 1
         start_read();
-        check_cycles(0, 60, p, 1'b0);
+        check_cycles(0, 60, p, NORMAL);
         #40;
         supply_ok = 1'b0;
         #1;
         expect_cleared("supply pulse");
         #149;
         supply_ok = 1'b1;
+        write_next_edge(read_code);
         await_cycle_zero("supply pulse");
-        check_cycles(0, 124, p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
         stop_read(8);
         p = (p + 4) % UNITS;
         expect_pointer(p);
@@ -373,11 +432,227 @@ module sequencer_tb;
         end
         @(negedge clk);
         supply_ok = 1'b1;
+        write_next_edge(read_code);
         await_cycle_zero("supply return");
-        check_cycles(0, 124, p, 1'b0);
+        check_cycles(0, 124, p, NORMAL);
         stop_read(8);
         p = (p + 4) % UNITS;
         expect_pointer(p);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Trim register
+    // -------------------------------------------------------------------------
+
+    task automatic expect_register(input logic [5:0] want, input string where);
+        checks++;
+        if (dut.trim_code !== want)
+            fail($sformatf("trim register %b %s, expected %b", dut.trim_code, where, want));
+    endtask
+
+    // reset value, loads of every bit both ways, trim moving without a write,
+    // and writes during a read and on the edge of cycle 0
+    task automatic test_trim();
+        int         p = 0;
+        logic [5:0] values[6] = '{6'd0, 6'd63, 6'b101010, 6'b010101, 6'b100011, 6'b011100};
+
+        @(negedge clk);
+        trim  = 6'd7;
+        rst_n = 1'b0;
+        #1;
+        expect_register(MID, "in reset");
+        read_code = MID;
+        expect_code("in reset");
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        expect_register(MID, "after reset, trim moving");
+        write_trim(WRITTEN);
+        expect_register(WRITTEN, "after a write");
+
+        // the code reaches the lines at cycle 0 of the next read
+        foreach (values[index]) begin
+            write_trim(values[index]);
+            expect_register(values[index], "after a write");
+            expect_code("after a write in power-down");
+            read_code = values[index];
+            full_read(p, NORMAL);
+            p = (p + 4) % UNITS;
+        end
+
+        // trim moving with trim_write low loads nothing
+        for (int value = 0; value < 64; value += 9) begin
+            @(negedge clk);
+            trim = 6'(value);
+        end
+        repeat (2) @(posedge clk);
+        expect_register(values[5], "after trim moved without a write");
+        full_read(p, NORMAL);
+        p = (p + 4) % UNITS;
+
+        // a write at 20.1 us acts from the next read
+        start_read();
+        fork
+            begin
+                #(read_start + 20100.0 - $realtime);
+                write_next_edge(6'b110001);
+            end
+        join_none
+        check_cycles(0, 124, p, NORMAL);
+        expect_register(6'b110001, "after a write during a read");
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        read_code = 6'b110001;
+        full_read(p, NORMAL);
+        p = (p + 4) % UNITS;
+
+        // a write on the edge of cycle 0 belongs to the next read too
+        @(negedge clk);
+        enable     = 1'b1;
+        read_start = $realtime;
+        repeat (2) @(negedge clk);
+        write_next_edge(6'b001110);
+        @(posedge clk);
+        #10;
+        check_cycles(0, 124, p, NORMAL);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        read_code = 6'b001110;
+        full_read(p, NORMAL);
+        expect_pointer((p + 4) % UNITS);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Code-written flag
+    // -------------------------------------------------------------------------
+
+    // After rst_n or supply_ok low the register may hold any code, so no read
+    // may reach valid until a write; a write during a read counts from the
+    // next read, whose code it is.
+    task automatic test_written();
+        int p = 0;
+
+        // rst_n without a write
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n      = 1'b1;
+        read_code  = MID;
+        read_valid = 1'b0;
+        full_read(p, NORMAL);
+        p = (p + 4) % UNITS;
+        full_read(p, HOLD);
+        p = (p + 4) % UNITS;
+        write_trim(6'd20);
+        read_code  = 6'd20;
+        read_valid = 1'b1;
+        full_read(p, NORMAL);
+        p = (p + 4) % UNITS;
+
+        // a dip in power-down, then a read without a write
+        @(negedge clk);
+        supply_ok = 1'b0;
+        repeat (4) @(negedge clk);
+        supply_ok  = 1'b1;
+        read_valid = 1'b0;
+        full_read(p, NORMAL);
+        p = (p + 4) % UNITS;
+        expect_register(6'd20, "after a dip");
+
+        // the next read after a write reaches valid
+        write_trim(6'd20);
+        read_valid = 1'b1;
+        full_read(p, REFERENCE);
+        p = (p + 4) % UNITS;
+
+        // a dip in transfer 1: the restarted read holds valid low for as
+        // long as enable stays high
+        ref_read = 1'b0;
+        start_read();
+        check_cycles(0, 68, p, NORMAL);
+        #(read_start + 18000.0 - $realtime);
+        supply_ok = 1'b0;
+        #1;
+        expect_cleared("supply dip");
+        #1000.0;
+        supply_ok  = 1'b1;
+        read_valid = 1'b0;
+        await_cycle_zero("supply dip");
+        check_cycles(0, 124, p, NORMAL);
+        repeat (200) begin
+            @(posedge clk);
+            #10;
+            checks++;
+            if (valid !== 1'b0)
+                fail("valid after a dip without a write");
+        end
+        stop_read(8);
+        p = (p + 4) % UNITS;
+
+        // a write during a read with the flag clear: valid from the next read
+        start_read();
+        fork
+            begin
+                #(read_start + 20100.0 - $realtime);
+                write_next_edge(6'd51);
+            end
+        join_none
+        check_cycles(0, 124, p, NORMAL);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        read_code  = 6'd51;
+        read_valid = 1'b1;
+        full_read(p, NORMAL);
+        expect_pointer((p + 4) % UNITS);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Reference read
+    // -------------------------------------------------------------------------
+
+    // the kinds of read in turn, then ref_read and hold moving at 20.1 us and
+    // 27.6 us, where every read follows the levels seen at its start
+    task automatic test_reference();
+        int   p = 0;
+        int   mode;
+        int   kinds[6]  = '{REFERENCE, REFERENCE, NORMAL, REFERENCE, HOLD, NORMAL};
+        logic early[6]  = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
+        logic late[6]   = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
+        logic holds[6]  = '{1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
+
+        foreach (kinds[read]) begin
+            full_read(p, kinds[read]);
+            p = (p + 4) % UNITS;
+            expect_pointer(p);
+        end
+
+        // hold and ref_read both high give a hold read
+        hold     = 1'b1;
+        ref_read = 1'b1;
+        start_read();
+        check_cycles(0, 124, p, HOLD);
+        stop_read(8);
+        p = (p + 4) % UNITS;
+        expect_pointer(p);
+
+        ref_read = 1'b0;
+        foreach (early[read]) begin
+            hold = holds[read];
+            mode = mode_of(hold, ref_read);
+            start_read();
+            fork
+                begin
+                    #(read_start + 20100.0 - $realtime);
+                    ref_read = early[read];
+                    #7500.0;
+                    ref_read = late[read];
+                end
+            join_none
+            check_cycles(0, 124, p, mode);
+            stop_read(8);
+            p = (p + 4) % UNITS;
+            expect_pointer(p);
+        end
     endtask
 
     // -------------------------------------------------------------------------
@@ -387,14 +662,17 @@ module sequencer_tb;
     initial begin
         void'($value$plusargs("test=%s", test));
         do_reset();
-        if (test == "table")        test_table();
-        else if (test == "pointer") test_pointer();
-        else if (test == "pulse")   test_pulse();
-        else if (test == "abort")   test_abort();
-        else if (test == "illegal") test_illegal();
-        else if (test == "hold")    test_hold();
-        else if (test == "supply")  test_supply();
-        else                        fail({"unknown test ", test});
+        if (test == "table")          test_table();
+        else if (test == "pointer")   test_pointer();
+        else if (test == "pulse")     test_pulse();
+        else if (test == "abort")     test_abort();
+        else if (test == "illegal")   test_illegal();
+        else if (test == "hold")      test_hold();
+        else if (test == "supply")    test_supply();
+        else if (test == "trim")      test_trim();
+        else if (test == "written")   test_written();
+        else if (test == "reference") test_reference();
+        else                          fail({"unknown test ", test});
         if (checks == 0)
             fail("no check ran");
         $display("test = %s", test);

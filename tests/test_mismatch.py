@@ -94,3 +94,20 @@ def test_printed_values(tmp_path):
 def test_worst_keeps_sign_in_both_orders():
     assert mismatch.worst([0.1, -0.3, 0.2]) == -0.3
     assert mismatch.worst([-0.1, 0.3, -0.2]) == 0.3
+
+
+def test_trim_code_of_a_sample(tmp_path):
+    trim, test = tmp_path / "trim", tmp_path / "test"
+    trim.mkdir()
+    test.mkdir()
+    (trim / "run.log").write_text("trim_code = 41\n")
+    (test / "run.log").write_text("trim_code = 41\n")
+    assert mismatch.trim_code(trim, test) == 41
+    (test / "run.log").write_text("trim_code = 40\n")
+    with pytest.raises(readout.BadInput):
+        mismatch.trim_code(trim, test)
+    with pytest.raises(readout.BadInput):
+        mismatch.trim_code(test, trim)
+    (test / "run.log").write_text("no code\n")
+    with pytest.raises(readout.BadInput):
+        mismatch.trim_code(trim, test)

@@ -13,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit  # noqa: E402
 import model  # noqa: E402
 import readout  # noqa: E402
+import runs  # noqa: E402
+import transfer  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
@@ -153,10 +155,10 @@ def test_sweep_finds_the_worst_with_its_sign():
 
 
 def test_agreement_of_a_shifted_read():
-    exact = {t: ideal_output(t) for t in model.READ_TEMPS}
+    exact = {t: ideal_output(t) for t in transfer.TEMPERATURES}
     transistors = dict(exact)
     transistors[85.0] += 1e-3
-    values = model.agreement_figures(exact, transistors)
+    values = transfer.agreement_figures(exact, transistors)
     g = readout.gain(exact[27.0], readout.V0)
     step = readout.kelvin_per_volt(exact[85.0], readout.V0, g, readout.C2) * 1e-3
     assert values["agreement_worst_c"] == pytest.approx(-step, rel=1e-3)
@@ -164,43 +166,35 @@ def test_agreement_of_a_shifted_read():
 
 
 def test_agreement_picks_the_larger_difference_in_both_orders():
-    exact = {t: ideal_output(t) for t in model.READ_TEMPS}
+    exact = {t: ideal_output(t) for t in transfer.TEMPERATURES}
     one = dict(exact)
     one[-40.0] += 0.5e-3
     one[85.0] += 1e-3
     two = dict(exact)
     two[-40.0] += 1e-3
     two[85.0] += 0.5e-3
-    first = model.agreement_figures(exact, one)
-    second = model.agreement_figures(exact, two)
-    assert first["agreement_worst_c"] == pytest.approx(first["model_85_c"] - first["transistors_85_c"])
-    assert second["agreement_worst_c"] == pytest.approx(second["model_m40_c"] - second["transistors_m40_c"])
+    first = transfer.agreement_figures(exact, one)
+    second = transfer.agreement_figures(exact, two)
+    read_one, read_two = transfer.figures(one), transfer.figures(two)
+    assert first["agreement_worst_c"] == pytest.approx(first["model_85_c"] - read_one["read_85_c"])
+    assert second["agreement_worst_c"] == pytest.approx(second["model_m40_c"] - read_two["read_m40_c"])
     assert first["agreement_max_c"] > 0.1 and second["agreement_max_c"] > 0.1
 
 
 def test_agreement_needs_every_read():
-    exact = {t: ideal_output(t) for t in model.READ_TEMPS}
+    exact = {t: ideal_output(t) for t in transfer.TEMPERATURES}
     with pytest.raises(readout.BadInput):
-        model.agreement_figures(exact, {27.0: exact[27.0], 85.0: exact[85.0]})
+        transfer.agreement_figures(exact, {27.0: exact[27.0], 85.0: exact[85.0]})
 
 
 def test_model_log_must_finish():
     with pytest.raises(readout.BadInput):
-        model.parse_model("read -40.000 -0.28\n")
+        runs.parse_model("read -40.000 -0.28\n")
     with pytest.raises(readout.BadInput):
-        model.parse_model("read -40.000 -0.28\nno valid at 27.000 C after 200 cycles\nsweep done\n")
+        runs.parse_model("read -40.000 -0.28\nno valid at 27.000 C after 200 cycles\nsweep done\n")
     with pytest.raises(readout.BadInput):
-        model.parse_model("read -40.000 x\nsweep done\n")
-    assert model.parse_model("read -40.000 -0.28\nread 27.000 0.065\nsweep done\n") == {-40.0: -0.28, 27.0: 0.065}
-
-
-def test_channel_read_refuses_a_low_valid(tmp_path):
-    path = tmp_path / "channel_read.txt"
-    path.write_text("27 0.065 0.1\n")
-    with pytest.raises(readout.BadInput):
-        model.channel_read(path, 1.2)
-    path.write_text("27 0.065 1.2\n")
-    assert model.channel_read(path, 1.2) == (27.0, 0.065)
+        runs.parse_model("read -40.000 x\nsweep done\n")
+    assert runs.parse_model("read -40.000 -0.28\nread 27.000 0.065\nsweep done\n") == {-40.0: -0.28, 27.0: 0.065}
 
 
 # ------------------------------------------------------------------------------
@@ -214,11 +208,133 @@ def test_assembly_drops_the_netlist_cells(tmp_path):
     deck.write_text("title line\n.include top.sp\nset read_temp = 27\nXtop n top\n.end\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt leaf a b\nR1 a b 2k\n.ends leaf\n")
-    text = model.assemble(deck, tmp_path / "header.spice", netlist, [("set read_temp = 27", "set read_temp = 85")])
+    text = runs.assemble(deck, tmp_path / "header.spice", netlist, [("set read_temp = 27", "set read_temp = 85")])
     lines = text.splitlines()
     assert lines[0] == "title line"
     assert "R1 a b 1k" not in text
     assert ".subckt top a" in text
     assert "set read_temp = 85" in lines
-    with pytest.raises(model.RunError):
-        model.assemble(deck, tmp_path / "header.spice", netlist, [("set read_temp = 40", "x")])
+    with pytest.raises(runs.RunError):
+        runs.assemble(deck, tmp_path / "header.spice", netlist, [("set read_temp = 40", "x")])
+
+
+# ------------------------------------------------------------------------------
+# Bandgap
+# ------------------------------------------------------------------------------
+
+BANDGAP_TEMPS = range(-40, 86, 5)
+
+
+def bandgap_vref(temp, code):
+    offset = temp - 27.0
+    return 1.19 + 1.2e-3 * (1 + 2e-4 * offset) * (code - 32) + offset * (1e-5 + offset * (-2e-7 + offset * 1e-9))
+
+
+def write_bandgap(folder, code=40, vref=bandgap_vref, codes=(0, 16, 32, 48, 63), log=None):
+    folder.mkdir(exist_ok=True)
+    lines = [f"{t} {c} {vref(t, c):.12f}" for t in BANDGAP_TEMPS for c in sorted(set(codes) | {code})]
+    (folder / "bandgap_table.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log if log is not None else f"trim_code = {code}\n")
+    return folder
+
+
+def test_bandgap_fit_recovers_the_table(tmp_path):
+    bandgap = fit.fit_bandgap(write_bandgap(tmp_path / "bandgap"))
+    assert bandgap["code"] == 40
+    assert bandgap["step"] == pytest.approx(1.2e-3, rel=1e-6)
+    assert bandgap["step_tempco"] == pytest.approx(2e-4, rel=1e-4)
+    assert bandgap["tempco"] == pytest.approx([1e-5, -2e-7, 1e-9], rel=1e-4)
+    for temp in (-40.0, 27.0, 85.0):
+        assert fit.vref(bandgap, temp, 40) == pytest.approx(bandgap_vref(temp, 40), abs=1e-9)
+
+
+def test_bandgap_fit_is_exact_at_the_trim_code(tmp_path):
+    # a bow in the code is carried at the trim code, not averaged away
+    def bowed(temp, code):
+        return bandgap_vref(temp, code) + 1e-6 * (code - 32) ** 2
+
+    bandgap = fit.fit_bandgap(write_bandgap(tmp_path / "bandgap", code=10, vref=bowed))
+    assert fit.vref(bandgap, 27.0, 10) == pytest.approx(bowed(27.0, 10), abs=1e-9)
+    assert fit.vref(bandgap, 85.0, 10) == pytest.approx(bowed(85.0, 10), abs=2e-6)
+
+
+@pytest.mark.parametrize("log", ["", "trim_code = 40\ntrim_code = 41\n", "trim_code = x\n"])
+def test_bandgap_fit_needs_one_trim_code(tmp_path, log):
+    with pytest.raises(readout.BadInput):
+        fit.fit_bandgap(write_bandgap(tmp_path / "bandgap", log=log))
+
+
+def test_bandgap_fit_refuses_a_falling_step(tmp_path):
+    with pytest.raises(readout.BadInput):
+        fit.fit_bandgap(write_bandgap(tmp_path / "bandgap", vref=lambda t, c: 1.25 - 1e-3 * c))
+
+
+def test_bandgap_table_refuses_garbled_or_missing_lines(tmp_path):
+    folder = write_bandgap(tmp_path / "bandgap")
+    table = folder / "bandgap_table.txt"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(readout.BadInput):
+        fit.fit_bandgap(folder)
+    table.write_text("\n".join(lines + ["27 32 1.2 extra"]) + "\n")
+    with pytest.raises(readout.BadInput):
+        fit.fit_bandgap(folder)
+    table.write_text("\n".join(lines + [lines[0]]) + "\n")
+    with pytest.raises(readout.BadInput):
+        fit.fit_bandgap(folder)
+
+
+def test_drift_left_after_trim_against_the_design_bow(tmp_path, monkeypatch):
+    bandgap = fit.fit_bandgap(write_bandgap(tmp_path / "bandgap"))
+    monkeypatch.setattr(readout, "VREF_BOW", (1e-5 + 2e-4 * 1.2e-3 * 8, -2e-7, 1e-9))
+    assert transfer.drift_figures(bandgap, 5e-3)["vref_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    # 0.5 mV more at 85 C than the design's bow, 0.2 mV less at -40 C
+    cold, hot = readout.vref_bow(-40.0), readout.vref_bow(85.0)
+    monkeypatch.setattr(readout, "VREF_BOW", (0.0, 0.0, 0.0))
+    shifted = fit.vref(bandgap, 85.0, 40) - fit.vref(bandgap, 27.0, 40)
+    values = transfer.drift_figures(bandgap, 5e-3)
+    assert values["vref_drift_mv"] == pytest.approx(1e3 * readout.worst([cold, hot]), rel=1e-6)
+    assert abs(values["vref_drift_mv"]) == pytest.approx(1e3 * max(abs(cold), abs(shifted)), rel=1e-6)
+    assert values["vref_drift_c"] == pytest.approx(1.2 * values["vref_drift_mv"] * 1e-3 / 5e-3, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Paired reads
+# ------------------------------------------------------------------------------
+
+def paired_reads(vref_of):
+    """Temperature and reference reads of one part whose vref follows vref_of."""
+    reads, references = {}, {}
+    for temp in range(-40, 86):
+        linear = readout.linear_temperature(temp, readout.PAIRED_C2)
+        steps = 5.245e-3 * (linear + readout.KELVIN) - readout.PAIRED_V0 + readout.VOFF
+        reads[float(temp)] = steps - readout.OFFSET_GAIN * vref_of(temp)
+        references[float(temp)] = -2 * readout.COFF_UNITS / readout.CF_UNITS * vref_of(temp)
+    return reads, references
+
+
+def test_paired_reads_remove_a_drifting_vref():
+    reads, references = paired_reads(lambda temp: 1.2 + 20e-6 * (temp - 27))
+    values = model.paired_figures(reads, references)
+    assert values["paired_error_max_c"] < 1e-6
+    assert values["reference_27_mv"] == pytest.approx(-720.0, abs=1e-6)
+    # the same drift read without the reference reads is about 0.3 C off
+    assert model.sweep_figures(reads)["sweep_error_max_c"] > 0.2
+
+
+def test_paired_reads_find_the_worst_with_its_sign():
+    reads, references = paired_reads(lambda temp: 1.2)
+    references[85.0] += 1e-3
+    values = model.paired_figures(reads, references)
+    assert values["paired_error_worst_at_c"] == 85.0
+    assert values["paired_error_worst_c"] < 0
+    references[-40.0] -= 3e-3
+    assert model.paired_figures(reads, references)["paired_error_worst_at_c"] == -40.0
+
+
+def test_paired_reads_need_every_reference():
+    reads, references = paired_reads(lambda temp: 1.2)
+    del references[0.0]
+    with pytest.raises(readout.BadInput):
+        model.paired_figures(reads, references)

@@ -29,9 +29,10 @@ def pair_lines(state, own, common=0.0):
     return lines
 
 
-def bench_text(autozero=(10e-6,) * 4, sample=(10e-6,) * 4, transfer=1e-6, hold=1e-6, common=0.0, dvbe=0.075):
+def bench_text(autozero=(10e-6,) * 4, sample=(10e-6,) * 4, transfer=1e-6, hold=1e-6, common=0.0, dvbe=0.075,
+               vref=1e-9):
     lines = [f"dvbe {dvbe}"] + pair_lines("autozero", autozero, common) + [f"transfer {transfer}"]
-    return "\n".join(lines + pair_lines("sample", sample, common) + [f"hold {hold}"]) + "\n"
+    return "\n".join(lines + pair_lines("sample", sample, common) + [f"hold {hold}", f"vref {vref}"]) + "\n"
 
 
 def test_known_sum():
@@ -80,7 +81,9 @@ def test_noise_terms_are_not_swapped():
 def garbled():
     good = bench_text().splitlines()
     return ["",
-            "\n".join(good[:-1]),                                        # hold missing
+            "\n".join(good[:-2] + good[-1:]),                            # hold missing
+            "\n".join(good[:-1]),                                        # vref missing
+            "\n".join(good).replace("vref 1e-09", "vref 0"),
             "\n".join(good[:3] + good[4:]),                              # one auto-zero pair missing
             "\n".join(good + [good[2]]),                                 # a pair twice
             "\n".join(good).replace("transfer 1e-06", "transfer x"),     # not a number
@@ -96,3 +99,14 @@ def garbled():
 def test_refuses_garbled(text):
     with pytest.raises(readout.BadInput):
         noise.figures(text, 27.0)
+
+
+def test_vref_noise_in_both_reads():
+    quiet = noise.figures(bench_text(vref=1e-9), 27.0)
+    loud = noise.figures(bench_text(vref=100e-6), 27.0)
+    channel = quiet["rms_out_uv"]
+    assert loud["rms_out_uv"] == pytest.approx(math.sqrt(channel ** 2 + (1.2 * 100) ** 2), rel=1e-6)
+    assert loud["reference_rms_uv"] == pytest.approx(math.sqrt(channel ** 2 + (0.6 * 100) ** 2), rel=1e-6)
+    assert loud["reference_vref_rms_uv"] == pytest.approx(loud["reference_rms_uv"] / 0.6, rel=1e-9)
+    assert loud["vref_c"] == pytest.approx(1.2 * 100e-6 * kelvin_per_volt(0.075), rel=1e-6)
+    assert loud["vref_rms_uv"] == pytest.approx(100.0)

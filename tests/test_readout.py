@@ -95,3 +95,12 @@ def test_linear_temperature_inverts_the_curvature(temp):
     linear = readout.linear_temperature(temp)
     assert linear + readout.C2 * (linear - 27.0) ** 2 == pytest.approx(temp, abs=1e-9)
     assert readout.linear_temperature(temp, 0.0) == temp
+
+
+def test_paired_read_drops_vref():
+    # the same npn steps under two references give one paired output
+    steps = 1.510
+    for vref in (1.19, 1.21):
+        vout = steps - readout.OFFSET_GAIN * vref
+        reference = -2 * readout.COFF_UNITS / readout.CF_UNITS * vref
+        assert readout.paired_output(vout, reference) == pytest.approx(steps - readout.VOFF, abs=1e-12)

@@ -98,7 +98,7 @@ def test_catches_unmapped_pointer(tmp_path):
 
 
 def test_catches_early_valid(tmp_path):
-    design = mutant(tmp_path, ("valid     <= next >= LAST;", "valid     <= next >= LAST - 7'd1;"))
+    design = mutant(tmp_path, ("next >= LAST;", "next >= LAST - 7'd1;"))
     failures, _, _ = run_check(design, "table", tmp_path)
     assert failures > 0
 
@@ -110,7 +110,7 @@ def test_catches_wrong_step(tmp_path):
 
 
 def test_catches_hold_ignored(tmp_path):
-    design = mutant(tmp_path, ("else if (hold_read || next < 7'd66)", "else if (next < 7'd66)"))
+    design = mutant(tmp_path, ("else if (hold_read || reference_read", "else if (reference_read"))
     failures, _, _ = run_check(design, "table", tmp_path)
     assert failures > 0
 
@@ -133,21 +133,23 @@ def test_catches_advance_cleared_by_enable(tmp_path):
 
 def test_catches_hold_followed_every_cycle(tmp_path):
     design = mutant(tmp_path,
-                    ("else if (hold_read || next < 7'd66)", "else if (hold_sync || next < 7'd66)"),
-                    ("off       <= hold_read ||", "off       <= hold_sync ||"))
+                    ("else if (hold_read ||", "else if (hold_sync ||"),
+                    ("off            <= hold_read ||", "off            <= hold_sync ||"))
     failures, _, _ = run_check(design, "hold", tmp_path)
     assert failures > 0
 
 
 def test_catches_hold_taken_on_every_edge(tmp_path):
-    design = mutant(tmp_path, ("            if (!pwr)\n                hold_read <= hold_sync;",
-                               "            hold_read <= hold_sync;"))
+    design = mutant(tmp_path, ("                hold_read      <= hold_sync;\n",
+                               ""),
+                              ("            pwr            <= 1'b1;\n",
+                               "            pwr            <= 1'b1;\n            hold_read      <= hold_sync;\n"))
     failures, _, _ = run_check(design, "hold", tmp_path)
     assert failures > 0
 
 
 def test_catches_hold_steering_only(tmp_path):
-    design = mutant(tmp_path, ("off       <= hold_read ||", "off       <= hold_sync ||"))
+    design = mutant(tmp_path, ("off            <= hold_read ||", "off            <= hold_sync ||"))
     failures, _, _ = run_check(design, "hold", tmp_path)
     assert failures > 0
 
@@ -184,6 +186,91 @@ def test_catches_pointer_cleared_by_supply(tmp_path):
     assert failures > 0
 
 
+# trim register and code-written flag
+
+def test_catches_valid_without_written_code(tmp_path):
+    design = mutant(tmp_path, ("written_read && next >= LAST", "next >= LAST"))
+    failures, _, text = run_check(design, "written", tmp_path)
+    assert failures > 0
+    assert "valid after a dip without a write" in text
+
+
+def test_catches_flag_followed_during_read(tmp_path):
+    design = mutant(tmp_path, ("written_read && next >= LAST", "written && next >= LAST"))
+    failures, _, _ = run_check(design, "written", tmp_path)
+    assert failures > 0
+
+
+def test_catches_flag_kept_through_dip(tmp_path):
+    design = mutant(tmp_path, ("assign written_clear_n = rst_n & supply_ok;", "assign written_clear_n = rst_n;"))
+    failures, _, _ = run_check(design, "written", tmp_path)
+    assert failures > 0
+
+
+def test_catches_flag_kept_through_reset(tmp_path):
+    design = mutant(tmp_path, ("assign written_clear_n = rst_n & supply_ok;", "assign written_clear_n = supply_ok;"))
+    failures, _, _ = run_check(design, "written", tmp_path)
+    assert failures > 0
+
+
+def test_catches_wrong_reset_code(tmp_path):
+    design = mutant(tmp_path, ("            trim_code <= MID;", "            trim_code <= 6'd0;"))
+    failures, _, text = run_check(design, "trim", tmp_path)
+    assert failures > 0
+    assert "trim register 000000 in reset" in text
+
+
+def test_catches_code_followed_every_edge(tmp_path):
+    design = mutant(tmp_path, ("        else if (enable_sync && !pwr)\n            code <= trim_code;",
+                               "        else\n            code <= trim_code;"))
+    failures, _, _ = run_check(design, "trim", tmp_path)
+    assert failures > 0
+
+
+def test_catches_code_cleared_by_enable(tmp_path):
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            code",
+                               "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            code"))
+    failures, _, text = run_check(design, "trim", tmp_path)
+    assert failures > 0
+    assert "in power-down" in text
+
+
+def test_catches_trim_loaded_without_write(tmp_path):
+    design = mutant(tmp_path, ("        else if (trim_write)\n            trim_code <= trim;",
+                               "        else\n            trim_code <= trim;"))
+    failures, _, _ = run_check(design, "trim", tmp_path)
+    assert failures > 0
+
+
+# reference read
+
+def test_catches_reference_off_in_transfer_2(tmp_path):
+    design = mutant(tmp_path, ("(!reference_read && next >= 7'd98)", "next >= 7'd98"))
+    failures, _, _ = run_check(design, "reference", tmp_path)
+    assert failures > 0
+
+
+def test_catches_reference_steering_moving(tmp_path):
+    design = mutant(tmp_path, ("else if (hold_read || reference_read ||", "else if (hold_read ||"))
+    failures, _, _ = run_check(design, "reference", tmp_path)
+    assert failures > 0
+
+
+def test_catches_reference_taken_on_every_edge(tmp_path):
+    design = mutant(tmp_path, ("                reference_read <= reference_sync;\n", ""),
+                    ("            pwr            <= 1'b1;\n",
+                     "            pwr            <= 1'b1;\n            reference_read <= reference_sync;\n"))
+    failures, _, _ = run_check(design, "reference", tmp_path)
+    assert failures > 0
+
+
+def test_catches_reference_over_hold(tmp_path):
+    design = mutant(tmp_path, ("off            <= hold_read ||", "off            <= (hold_read && !reference_read) ||"))
+    failures, _, text = run_check(design, "reference", tmp_path)
+    assert failures > 0
+    assert "hold read" in text
+
+
 # wrapper
 
 def wrapper_caught(tmp_path, *edits):
@@ -193,19 +280,29 @@ def wrapper_caught(tmp_path, *edits):
 
 def test_wrapper_catches_reversed_steering(tmp_path):
     assert wrapper_caught(tmp_path, (
-        "    assign outputs = {pwr, az, integ, samp, xa, xb, chop, off, s, valid};",
+        "    assign outputs = {pwr, az, integ, samp, xa, xb, chop, off, s, valid, code};",
         "    logic [17:0] reversed;\n"
         "    always_comb for (int k = 0; k < 18; k++) reversed[k] = s[17 - k];\n"
-        "    assign outputs = {pwr, az, integ, samp, xa, xb, chop, off, reversed, valid};"))
+        "    assign outputs = {pwr, az, integ, samp, xa, xb, chop, off, reversed, valid, code};"))
 
 
 def test_wrapper_catches_swapped_lines(tmp_path):
     assert wrapper_caught(tmp_path, ("{pwr, az, integ,", "{pwr, integ, az,"))
 
 
+def test_wrapper_catches_reversed_code(tmp_path):
+    assert wrapper_caught(tmp_path, ("s, valid, code};",
+                                     "s, valid, code[0], code[1], code[2], code[3], code[4], code[5]};"))
+
+
+def test_wrapper_catches_reversed_trim(tmp_path):
+    assert wrapper_caught(tmp_path, ("(inputs[5:0])",
+                                     "({inputs[0], inputs[1], inputs[2], inputs[3], inputs[4], inputs[5]})"))
+
+
 def swapped_inputs(tmp_path, first, second):
     text = WRAPPER.read_text()
-    pattern = r"(\.{}\s*\(inputs\[)(\d)(\]\))"
+    pattern = r"(\.{}\s*\(inputs\[)(\d+)(\]\))"
     bits = {name: re.search(pattern.format(name), text)[2] for name in (first, second)}
     for name, other in ((first, second), (second, first)):
         text, count = re.subn(pattern.format(name), rf"\g<1>{bits[other]}\g<3>", text)
@@ -216,7 +313,9 @@ def swapped_inputs(tmp_path, first, second):
 
 
 @pytest.mark.parametrize("first, second", [("clk", "rst_n"), ("enable", "hold"),
-                                           ("hold", "supply_ok"), ("enable", "supply_ok")])
+                                           ("hold", "supply_ok"), ("enable", "supply_ok"),
+                                           ("hold", "ref_read"), ("ref_read", "trim_write"),
+                                           ("supply_ok", "trim_write")])
 def test_wrapper_catches_swapped_inputs(first, second, tmp_path):
     wrapper = swapped_inputs(tmp_path, first, second)
     assert wrapper.read_text() != WRAPPER.read_text()
@@ -282,17 +381,53 @@ def test_model_catches_advance_cleared_by_enable(tmp_path):
 
 
 def test_model_catches_valid_on_moving_output(tmp_path):
-    design = mutant(tmp_path, ("valid     <= next >= LAST;", "valid     <= next >= 7'd97;"))
+    design = mutant(tmp_path, ("next >= LAST;", "next >= 7'd97;"))
     failures, _, text = run_model(design, "readout", tmp_path)
     assert failures > 0
     assert "output moved" in text
 
 
 def test_model_catches_hold_ignored(tmp_path):
-    design = mutant(tmp_path, ("else if (hold_read || next < 7'd66)", "else if (next < 7'd66)"))
+    design = mutant(tmp_path, ("else if (hold_read || reference_read", "else if (reference_read"))
     failures, _, text = run_model(design, "hold", tmp_path)
     assert failures > 0
     assert "after a read with hold" in text
+
+
+def test_model_reference_reads(tmp_path):
+    _, _, text = run_model(DESIGN, "reference", tmp_path)
+    pattern = re.compile(r"reference read p +\d+ at +(\S+) C on code +(\d+): vout (\S+) V, expected (\S+) V")
+    reads = [pattern.fullmatch(line) for line in text.splitlines() if line.startswith("reference read")]
+    assert len(reads) == 15 and all(reads), text
+    vout = {(int(read[2]), float(read[1])): float(read[3]) for read in reads}
+
+    # -2 (COFF/CF) Vref with the placeholder bandgap, 1.2 V and 1.2 mV a code
+    assert abs(vout[(32, 27.0)] + 0.720) < 1e-3
+    assert vout[(63, 27.0)] - vout[(0, 27.0)] == pytest.approx(-63 * 2 * 0.3 * 1.2e-3, rel=1e-3)
+    assert vout[(52, 27.0)] < vout[(32, 27.0)] < vout[(11, 27.0)]
+
+
+def test_model_catches_reference_off_in_transfer_2(tmp_path):
+    design = mutant(tmp_path, ("(!reference_read && next >= 7'd98)", "next >= 7'd98"))
+    failures, _, text = run_model(design, "reference", tmp_path)
+    assert failures > 0
+    assert "reference read" in text
+
+
+def test_model_catches_bandgap_on_trim_bits(tmp_path, monkeypatch):
+    model = mutant(tmp_path, (".temperature, .pwr, .code,", ".temperature, .pwr, .code (trim),"), source=logic.MODEL)
+    shutil.copy(logic.MODEL.parent / "tempsense_parameters.svh", tmp_path)
+    monkeypatch.setattr(logic, "MODEL", model)
+    failures, _, text = run_model(DESIGN, "reference", tmp_path)
+    assert failures > 0
+    assert "reference read" in text
+
+
+def test_model_catches_valid_without_written_code(tmp_path):
+    design = mutant(tmp_path, ("written_read && next >= LAST", "next >= LAST"))
+    failures, _, text = run_model(design, "supply", tmp_path)
+    assert failures > 0
+    assert "valid after a vdd_logic dip without a write" in text
 
 
 def test_model_catches_supply_ignored(tmp_path):
@@ -320,6 +455,34 @@ def test_model_fails_without_readout_constants(tmp_path):
     failures, _, text = run_model(DESIGN, "pulse", tmp_path, [])
     assert failures > 0
     assert "no readout constants" in text
+
+
+# sweep testbench of the model bench, one read at 27 C on a given code
+
+def sweep_read(tmp_path, *plusargs):
+    image = tmp_path / "sweep.vvp"
+    logic.compile_image([logic.MODEL, DESIGN, ROOT / "model" / "sweep_tb.sv"], image,
+                        includes=[logic.MODEL.parent])
+    text = logic.run_image(image, ["+first=27", "+last=27", *plusargs])
+    reads = re.findall(r"^read 27\.000 (\S+)$", text, re.MULTILINE)
+    return (float(reads[0]) if len(reads) == 1 else None), text
+
+
+# Each code moves Voff = 4 (COFF/CF) Vref by 1.2 times the bandgap's step,
+# about 1.44 mV, so the output falls as the code rises.
+def test_sweep_takes_the_code(tmp_path):
+    middle, text = sweep_read(tmp_path)
+    assert middle is not None and "sweep done" in text, text
+    assert sweep_read(tmp_path, "+code=32")[0] == middle
+    higher, text = sweep_read(tmp_path, "+code=40")
+    assert higher is not None, text
+    assert higher - middle == pytest.approx(-8 * 1.2 * 1.2e-3, rel=0.25)
+
+
+def test_sweep_refuses_a_code_out_of_range(tmp_path):
+    vout, text = sweep_read(tmp_path, "+code=64")
+    assert vout is None
+    assert "sweep done" not in text
 
 
 def test_bench_adds_model_failures(monkeypatch, capsys):
@@ -356,7 +519,7 @@ def test_fault_patch_fails_logic_bench(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_reset_counts_known_unknowns(tmp_path):
-    assert logic.reset_unknowns(CASES / "sequencer_unknown_stub.sv", tmp_path) == 3
+    assert logic.reset_unknowns(CASES / "sequencer_unknown_stub.sv", tmp_path) == 4
 
 
 def test_read_count_known_value():

@@ -30,7 +30,7 @@ def synthetic(restarts=(30e-6, 30.5e-6), outputs=(0.05, 0.05), stale=False, abse
         valid = LOGIC if window is not None else 0.0
         vout = outputs[window] if window is not None else 0.3
         ivdd = absent_current if time < 8.5e-6 else (5e-6 if time < 21e-6 else 200e-6)
-        rows.append([time, vout, ivdd, 1e-9, logic, valid])
+        rows.append([time, vout, ivdd, logic, valid])
     rows[int(12e-6 / STEP)][2] = 40e-6
     return rows
 
@@ -38,7 +38,6 @@ def synthetic(restarts=(30e-6, 30.5e-6), outputs=(0.05, 0.05), stale=False, abse
 def test_known_answer():
     values = supply.figures(synthetic(), TEMP, LOGIC)
     assert values["i_vdd_absent_ua"] == pytest.approx(0.2, rel=1e-6)
-    assert values["i_vref_absent_ua"] == pytest.approx(1e-3, rel=1e-6)
     assert values["i_vdd_ramp_peak_ua"] == pytest.approx(40.0, rel=1e-6)
     # 0.5 us at 0.2 uA, 9.5 us at 5 uA and a 20 ns point of 40 uA over the ramp
     assert values["i_vdd_ramp_ua"] == pytest.approx((0.5 * 0.2 + 9.5 * 5.0 + 0.02 * 35.0) / 10, abs=0.01)
@@ -64,13 +63,13 @@ def test_valid_standing_through_a_dip_reads_zero_restart():
 
 
 def test_no_dip_fails():
-    rows = [row[:4] + [LOGIC if row[0] >= 18e-6 else row[4]] + row[5:] for row in synthetic()]
+    rows = [row[:3] + [LOGIC if row[0] >= 18e-6 else row[3]] + row[4:] for row in synthetic()]
     with pytest.raises(readout.BadInput):
         supply.figures(rows, TEMP, LOGIC)
 
 
 def test_logic_present_in_absent_window_fails():
-    rows = [row[:4] + [LOGIC] + row[5:] if row[0] < 8e-6 else row for row in synthetic()]
+    rows = [row[:3] + [LOGIC] + row[4:] if row[0] < 8e-6 else row for row in synthetic()]
     with pytest.raises(readout.BadInput):
         supply.figures(rows, TEMP, LOGIC)
 

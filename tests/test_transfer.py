@@ -72,24 +72,17 @@ def test_refuses_incomplete_or_garbled(tmp_path, lines):
         transfer.read_reads(write(tmp_path, lines), 1.2)
 
 
-def test_script_fails_without_reads(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_LOGIC": "1.2"},
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "error_max_c" not in done.stdout
-
-
-def test_script_fails_without_corner(tmp_path):
-    write(tmp_path, [ptat_line(t) for t in (-40, 27, 85)])
+def test_command_fails_outside_signoff(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "SIGNOFF_VDD_LOGIC" in done.stderr
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert "error_max_c" not in done.stdout
 
 
-def test_script_prints_figures(tmp_path):
-    write(tmp_path, [ptat_line(t, c2=0.0) for t in (-40, 27, 85)])
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path,
-                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_LOGIC": "1.2"}, capture_output=True, text=True)
-    assert done.returncode == 0
-    assert "slope_mv_per_k = 5" in done.stdout
+def test_command_fails_on_a_missing_netlist(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_VDD_LOGIC": "1.2"}
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error_max_c" not in done.stdout

@@ -4,14 +4,17 @@
 
 `timescale 1ns / 1ps
 
-// chop is never reset (x until the first read), valid is left undriven (z)
-// and s3 is tied to x, so the reset test must count exactly 3.
+// chop is never reset (x until the first read), valid is left undriven (z),
+// s3 is tied to x and code2 too, so the reset test must count exactly 4.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
     input  logic        hold,
     input  logic        supply_ok,
+    input  logic        ref_read,
+    input  logic        trim_write,
+    input  logic [5:0]  trim,
     output logic        pwr,
     output logic        az,
     output logic        integ,
@@ -21,7 +24,8 @@ module sequencer (
     output logic        chop,
     output logic        off,
     output logic [17:0] s,
-    output wire         valid
+    output wire         valid,
+    output logic [5:0]  code
 );
 
     always_ff @(posedge clk or negedge rst_n)
@@ -41,6 +45,7 @@ module sequencer (
         if (rst_n && enable === 1'b1)
             chop <= 1'b0;
 
-    assign s = {14'd0, 1'bx, 3'd0};
+    assign s    = {14'd0, 1'bx, 3'd0};
+    assign code = {3'd4, 1'bx, 2'd0};
 
 endmodule

@@ -10,4 +10,4 @@ In auto-zero the outputs are tied to the inputs. Once the outputs rise to within
 
 ## 3. Fix
 
-A 1 uA PMOS source from the bias line (XM8, XM9) feeds each first-stage output, and the loads (XM3, XM4) grow from 4 to 5 uA to balance it. With the input pair cut off, the 1 uA turns the second stage on, which pulls the outputs down into the working range. Started from all nodes at vdd, the amplifier now returns to vcm at tt, slow_cold and fast_hot (1.492 V at slow_cold after 10 us). The extra 2 uA raises the amplifier current to 92 uA at tt, and the DC gain stays at 90.4 dB.
+A 1 uA PMOS source from the bias line (XM8, XM9) feeds each first-stage output, and the loads (XM3, XM4) grow from 4 to 5 uA to balance it. With the input pair cut off, the 1 uA turns the second stage on, which pulls the outputs down into the working range. Started from all nodes at vdd, the amplifier now returns to vcm at tt, slow_cold and fast_hot (1.492 V at slow_cold after 10 us). The extra 2 uA raises the amplifier current to 92 uA at tt, and the DC gain stays at 90.4 dB. Both figures hold with an ideal 10 uA iamp, for which `make characterisation` gives 92.16 uA and 90.35 dB at tt. With iamp from the bias block (11.24 uA at tt) the same run gives 103.6 uA and 90.19 dB at tt, 78.9 uA and 91.20 dB at slow_cold, and 137.9 uA and 88.18 dB at fast_hot.

@@ -24,4 +24,4 @@ The output moves by a few tenths of a microvolt between settings, a hundredth of
 
 ## 4. Fix
 
-benches/channel.inc selects the KLU solver for the channel benches, and trtol and reltol stay as they were. The supply bench keeps Sparse 1.3, as the bench that stopped under every looser setting. The CPU time of the whole CI run with this setting is recorded in the datasheet's section on run time.
+benches/channel.inc selects the KLU solver for the channel benches, and trtol and reltol stay as they were. The supply bench keeps Sparse 1.3, as the bench that stopped under every looser setting. The CPU time of the whole CI run with this setting is recorded in the README's section on run time.

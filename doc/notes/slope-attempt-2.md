@@ -6,7 +6,7 @@ The first attempt put the excess slope down to the npn13G2 model's nf(T) and, at
 
 ## 2. Run
 
-A scratch copy of the npn bench (benches/npn.sp with its post script) was run with every current divided by four, 0.5 and 8.5 uA a side (0.125 uA a device in the low state), from -40 to 85 C in 1 C steps. The deck was not kept. Schematic figures:
+The npn bench (benches/npn.sp with its post script) is run with every current divided by four, 0.5 and 8.5 uA a side (0.125 uA a device in the low state), from -40 to 85 C in 1 C steps. `make -f characterisation/characterisation.mk characterisation` makes the table, through signoff's `--at ilow=0.5u --at ihigh=8.5u` on the characterisation configuration, one corner at a time. Its schematic figures are those of the first run, which was made from a scratch copy of the bench:
 
 | Corner | Slope of 20 dVbe | dVbe at 27 C | Vbe low at 27 C |
 |---|---|---|---|

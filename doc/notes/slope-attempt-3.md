@@ -6,7 +6,7 @@ With the low-density case ruled out (attempt 2), the opposite direction was run:
 
 ## 2. Run
 
-A scratch copy of the npn bench, currents multiplied by four, -40 to 85 C in 1 C steps. The deck was not kept. Schematic figures:
+The npn bench (benches/npn.sp with its post script) is run with every current multiplied by four, 8 and 136 uA a side, from -40 to 85 C in 1 C steps. `make -f characterisation/characterisation.mk characterisation` makes the table, through signoff's `--at ilow=8u --at ihigh=136u` on the characterisation configuration, one corner at a time. Its schematic figures are those of the first run, which was made from a scratch copy of the bench:
 
 | Corner | Slope of 20 dVbe | dVbe at 27 C |
 |---|---|---|
