@@ -18,22 +18,23 @@ OFFSET_GAIN = 4 * COFF_UNITS / CF_UNITS
 VOFF        = OFFSET_GAIN * VREF
 
 # Readout zero V0 = VOFF + V0_SHIFT and second-order term C2, fitted together
-# on the npn bench at tt (make v0 prints v0_shift_mv and c2_per_k). Both are
-# design constants, the same for every part and corner.
-V0_SHIFT = 71.0e-3
-C2       = -1.644e-4
+# on the npn bench and the trimmed bandgap's Vref(T) at tt (make v0 prints
+# v0_shift_mv and c2_per_k). Both are design constants, the same for every
+# part and corner.
+V0_SHIFT = 71.07e-3
+C2       = -2.243e-4
 V0       = VOFF + V0_SHIFT
 
 # Paired with a reference read R = -2 (COFF/CF) Vref, Vout - 2 R is the npn
 # steps alone, read with V0 and C2 fitted on the npn bench alone (make v0
 # prints paired_v0_shift_mv and paired_c2_per_k)
-PAIRED_V0_SHIFT = 71.0e-3
+PAIRED_V0_SHIFT = 71.00e-3
 PAIRED_C2       = -1.644e-4
 PAIRED_V0       = VOFF + PAIRED_V0_SHIFT
 
 # Vref(T) - Vref(27 C) of the trimmed bandgap at tt, b1 dt + b2 dt^2 + b3 dt^3
 # with dt = T - 27 C, which V0 and C2 absorb (make v0 prints vref_bow)
-VREF_BOW = (0.0, 0.0, 0.0)
+VREF_BOW = (-1.274e-6, -2.585e-7, 1.775e-10)
 
 
 class BadInput(Exception):

@@ -184,13 +184,16 @@ BANDGAP = ROOT / "benches" / "bandgap_trim.sp"
 
 
 def trim(folder, header, netlist):
-    """The bandgap alone at 27 C over its codes, run to its end; the code
-    nearest the target and the folder that the fit reads."""
-    import fit
+    """The bandgap alone over its codes at 27 C, and its Vref table, with the
+    figures of its post script in post.log as signoff would leave them; the
+    code nearest the target and the folder that the fit reads."""
+    import bandgap
     run_folder = folder / "bandgap"
     process = start(run_folder, assemble(BANDGAP, header, netlist))
     finish("bandgap", run_folder, process)
-    return fit.trim_code(run_folder / "bandgap_table.txt"), run_folder
+    figures = bandgap.trim_bench_figures(str(run_folder))
+    (run_folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return int(figures["trim_code"]), run_folder
 
 
 def start_blocks(folder, header, netlist):

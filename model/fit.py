@@ -240,7 +240,7 @@ def fit_bandgap(folder):
     """Vref(T, code) about the bench's trim code, so that the model is exact
     there: Vref = mid + step (1 + step_tempco dt) (code - 32) + bow(dt)."""
     folder = Path(folder)
-    code = int(readout.printed(folder / "run.log", ["trim_code"])["trim_code"])
+    code = int(readout.printed(folder / "post.log", ["trim_code"])["trim_code"])
     table = bandgap_table(folder / "bandgap_table.txt")
     temps = sorted({temp for temp, _ in table})
     codes = sorted({entry for _, entry in table})

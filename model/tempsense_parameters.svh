@@ -29,10 +29,10 @@ package tempsense_parameters;
     // vdd_logic detector
     const real DETECTOR_TRIP = 5.975000000000e-01;
 
-    // bandgap
-    const real VREF_MID          = 1.200000000000e+00;
-    const real VREF_STEP         = 1.200000000000e-03;
-    const real VREF_STEP_TEMPCO  = 0.000000000000e+00;
-    const real VREF_TEMPCO [0:2] = '{0.000000000000e+00, 0.000000000000e+00, 0.000000000000e+00};
+    // bandgap, exact at code 33
+    const real VREF_MID          = 1.198986137362e+00;
+    const real VREF_STEP         = 1.207684857178e-03;
+    const real VREF_STEP_TEMPCO  = 3.467574214372e-03;
+    const real VREF_TEMPCO [0:2] = '{-5.461611215652e-06, -2.585292879565e-07, 1.774895458282e-10};
 
 endpackage

@@ -234,7 +234,7 @@ def write_bandgap(folder, code=40, vref=bandgap_vref, codes=(0, 16, 32, 48, 63),
     folder.mkdir(exist_ok=True)
     lines = [f"{t} {c} {vref(t, c):.12f}" for t in BANDGAP_TEMPS for c in sorted(set(codes) | {code})]
     (folder / "bandgap_table.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text(log if log is not None else f"trim_code = {code}\n")
+    (folder / "post.log").write_text(log if log is not None else f"trim_code = {code}\n")
     return folder
 
 
