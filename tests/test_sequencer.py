@@ -401,9 +401,12 @@ def test_model_reference_reads(tmp_path):
     assert len(reads) == 15 and all(reads), text
     vout = {(int(read[2]), float(read[1])): float(read[3]) for read in reads}
 
-    # -2 (COFF/CF) Vref with the placeholder bandgap, 1.2 V and 1.2 mV a code
-    assert abs(vout[(32, 27.0)] + 0.720) < 1e-3
-    assert vout[(63, 27.0)] - vout[(0, 27.0)] == pytest.approx(-63 * 2 * 0.3 * 1.2e-3, rel=1e-3)
+    # -2 (COFF/CF) Vref with the committed bandgap parameters, about 1.2 V at
+    # mid-code and a step of VREF_STEP a code
+    package = (logic.MODEL.parent / "tempsense_parameters.svh").read_text()
+    step = float(re.search(r"VREF_STEP\s+=\s+(\S+);", package).group(1))
+    assert abs(vout[(32, 27.0)] + 0.720) < 3e-3
+    assert vout[(63, 27.0)] - vout[(0, 27.0)] == pytest.approx(-63 * 2 * 0.3 * step, rel=1e-3)
     assert vout[(52, 27.0)] < vout[(32, 27.0)] < vout[(11, 27.0)]
 
 
@@ -444,11 +447,12 @@ def test_model_catches_restart_without_clear(tmp_path):
     assert failures > 0
 
 
-# Without the curvature term the read at -40 C is about 0.6 C high.
+# Without the curvature term the read at -40 C is more than 0.5 C high.
 def test_model_band_catches_missing_curvature(tmp_path):
     failures, _, text = run_model(DESIGN, "readout", tmp_path, [f"+v0={logic.readout.V0!r}", "+c2=0"])
     assert failures > 0
-    assert "read -39.3" in text
+    cold = [float(found) for found in re.findall(r"read (\S+) C at -40\.000 C", text)]
+    assert cold and min(cold) > -39.5
 
 
 def test_model_fails_without_readout_constants(tmp_path):
