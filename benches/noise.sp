@@ -17,6 +17,12 @@ channel noise estimate from .noise in the sampling, auto-zero and transfer state
 * own vref comes from its quiet source, so the term is counted once
 XBG vdd vss pwr pwr_b low low low low low high high high high high high low vref_bg bandgap
 
+* bandgap starting points near its tt values, as in its own benches
+.nodeset v(xbg.xcore.pgate)={vdd-1.0} v(xbg.xcore.q1)=0.68 v(xbg.xcore.sense)=0.68
+.nodeset v(xbg.xcore.q2)=0.59 v(xbg.core_drive)=0.77 v(xbg.buffer_drive)=2.16
+.nodeset v(vref_bg)=1.2 v(xbg.xcore.filtered)=1.04 v(xbg.xcore.nbias)=0.76
+.nodeset v(xbg.xcore.start_core)=0 v(xbg.xcore.start_buffer)=0
+
 .control
 shell rm -f noise_states.txt
 

@@ -29,6 +29,12 @@ Vtrim_write_src trim_write_src 0 PWL(0 0 18.9u 0 18.902u {vdd_logic} 19.2u {vdd_
 + 73.1u 0 73.102u {vdd_logic} 73.6u {vdd_logic} 73.602u 0)
 
 .control
+* The npn13G2's self-heating is turned off (its rth scales with selft): with
+* it, the pair stopped at fast_hot with 'timestep too small' at the second
+* dip, once the bandgap was in the channel. The pair heats by about 0.07 K,
+* which bears on none of this bench's currents or restart times.
+alterparam npn13g2 selft=0
+reset
 save outp outn valid vdd_logic i(Vvdd)
 tran 50n 106u
 let vout = v(outp) - v(outn)

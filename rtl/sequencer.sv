@@ -209,11 +209,12 @@ module sequencer (
                 s <= steer;
         end
 
-    // The code reaches the bandgap at the start of a read and stays through
-    // power-down, so its shifters switch only when a new code is taken.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            code <= MID;
+    // The code reaches the bandgap at the start of a read and is cleared with
+    // the read, so in power-down its shifters rest low like every other line
+    // and see no input between their thresholds while vdd_logic ramps.
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n)
+            code <= 6'd0;
         else if (enable_sync && !pwr)
             code <= trim_code;
 

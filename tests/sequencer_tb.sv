@@ -49,15 +49,17 @@ module sequencer_tb;
         return {pwr, az, integ, samp, xa, xb, chop, off, s, valid};
     endfunction
 
-    // code on the lines through a read and the power-down after it, and
-    // whether valid may rise in that read
+    // code on the lines through a read (low whenever the read is cleared),
+    // and whether valid may rise in that read
     logic [5:0] read_code  = MID;
     bit         read_valid = 1'b1;
 
     task automatic expect_code(input string where);
+        logic [5:0] want;
+        want = pwr ? read_code : 6'd0;
         checks++;
-        if (code !== read_code)
-            fail($sformatf("code %b %s, expected %b", code, where, read_code));
+        if (code !== want)
+            fail($sformatf("code %b %s, expected %b", code, where, want));
     endtask
 
     // -------------------------------------------------------------------------

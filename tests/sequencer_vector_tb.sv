@@ -62,10 +62,10 @@ module sequencer_vector_tb;
     realtime    read_start;
     logic [5:0] read_code;
 
-    // the code stays on its lines through power-down
+    // every line low in power-down, the code too
     task automatic expect_idle(input string where);
         checks++;
-        if (outputs[32:6] !== 27'd0 || outputs[5:0] !== read_code)
+        if (outputs[32:6] !== 27'd0 || outputs[5:0] !== 6'd0)
             fail($sformatf("output %s: %s code %b", where, show(outputs[32:6]), outputs[5:0]));
     endtask
 
@@ -117,10 +117,10 @@ module sequencer_vector_tb;
             end
             want = expected(n, p, mode);
             checks++;
-            if (outputs !== {want, read_code})
+            if (outputs !== {want, want[26] ? read_code : 6'd0})
                 fail($sformatf("cycle %0d p %0d %s read\n  got  %s code %b\n  want %s code %b",
                                n, p, mode_name(mode), show(outputs[32:6]), outputs[5:0],
-                               show(want), read_code));
+                               show(want), want[26] ? read_code : 6'd0));
         end
     endtask
 

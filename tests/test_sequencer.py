@@ -227,9 +227,9 @@ def test_catches_code_followed_every_edge(tmp_path):
     assert failures > 0
 
 
-def test_catches_code_cleared_by_enable(tmp_path):
-    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            code",
-                               "    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            code"))
+def test_catches_code_kept_through_power_down(tmp_path):
+    design = mutant(tmp_path, ("    always_ff @(posedge clk or negedge clear_n)\n        if (!clear_n)\n            code",
+                               "    always_ff @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            code"))
     failures, _, text = run_check(design, "trim", tmp_path)
     assert failures > 0
     assert "in power-down" in text

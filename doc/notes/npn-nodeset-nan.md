@@ -19,3 +19,5 @@ The CI run that followed showed the other side: at fast_hot the transient operat
 A bench cannot name these nodes: signoff writes a node xnpn.x0.t of a deck as xnpn.x0_t once the pair is extracted, as it would be for a device of a flat extraction, while the npn13G2 is a subcircuit of the kit and its node stays xnpn.x0.t. The nodesets were therefore put in the pair's simulated netlist (layout/active_devices.py ended the subcircuit with them), so that every channel bench started the pair's thermal nodes at zero. The stability bench with them converged in every state at the three corners of sign-off and the seven crossings, every margin met (67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold at fs_hot), and `make crossings` met every row with them. The CI run on that tree then failed the supply bench at fast_hot: its transient stopped with the same NaN and 'timestep too small' at 1.03 us, in the power-down with vdd_logic absent, where the npn13G2 carries no current. Its operating point at vdd = 0 differed from the one without nodesets only in values below 1e-18 V, and scratch runs of the same deck stopped at 38.15 us, the dip that forces power-down during transfer 1, under KLU, a smaller gmin or the trapezoidal method, while the deck without the nodesets ran to its end. The transient at zero npn current is that sensitive to its start, so the nodesets were taken out of the pair's netlist again.
 
 What stands: the stability bench takes the transient point below 0 C and the ordinary point above, which converges at the three corners of sign-off and at six of the seven crossings. At the fs_hot crossing the auto-zero state finds no operating point, and that case stays in the pending list, with the runs above as the smallest check that stands in: with nodesets that only the stability bench saw, which signoff's renaming does not let a bench write, it would converge there.
+
+Once the bandgap was in the channel, the supply bench stopped at fast_hot with 'timestep too small' in the pair's first npn13G2 at its second vdd_logic dip (72.15 us), where the pair falls to zero current. The bench now turns the npn13G2's self-heating off by `alterparam npn13g2 selft=0` before its transient, as the stability bench does; the pair heats by about 0.07 K, which bears on none of its rows.
