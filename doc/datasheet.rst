@@ -133,8 +133,9 @@ below. Both are clocked by clk.
      - Vref trim code. Loaded from trim[5:0] on a rising clk edge with
        trim_write high. Kept through power-down, enable low and vdd_logic
        dips, since only rst_n resets it. The code is applied to the bandgap
-       at the start of the next read and held there until a later read takes
-       a new one.
+       at the start of the next read and held for that read. The six code
+       lines are low whenever the read is cleared, like every other line, so
+       their shifters rest low through vdd_logic ramps.
    * - code-written flag
      - 1
      - 0, by rst_n
@@ -314,7 +315,20 @@ The bandgap (``circuits/bandgap.sp``) generates vref for the COFF reference
 switches from npn13G2 devices at two current densities and rppd resistors,
 with its own start-up and power-down. It is simulated from its schematic.
 
-[FIGURE: topology]
+Q1 is four npn13G2 devices and Q2 thirty-two, each a separate instance so
+that the kit's 10 % area spread of each averages out, at a current density
+ratio of about 31. A PMOS mirror with 0.2 V source resistors feeds both, and
+a cascoded PMOS-input amplifier holds Q1's node equal to the top of the dVbe
+resistor in the Q2 branch. The trim is a 6-bit PTAT current DAC in the Q1
+branch: bits 1 to 5 are sources on the mirror's gate, each steered by an hv
+NMOS pair either through the 5.1 kOhm trim resistor or past it, so Q1 carries
+the same current at every code and no switch resistance enters the tap, and
+bit 0 shorts a 98 Ohm resistor. The tap feeds an RC filter (52 kOhm, 8.4 pF)
+and an NMOS-input buffer with an NMOS follower and a gain of 1.150, whose
+output is decoupled by 16.8 pF. Two followers lift the core and the buffer
+out of their zero states at start-up. The cell holds 49 MOS, 36 npn13G2 and
+17 rppd, since it is simulated inside every channel read (design note
+"Bandgap trim by a current DAC").
 
 The 6-bit code from the trim register reaches the bandgap through six level
 shifters at the start of each read. A step is about 1.2 mV (0.1 %) and the

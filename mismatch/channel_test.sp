@@ -19,14 +19,20 @@ shell rm -f test_reads.txt
 * at the code that the design step points to, then the code between them
 save outp outn valid xchan.xcore.vref
 option temp=27
+* Vectors stay in the plot of their own transient, so what the next one
+* needs is carried in variables.
 tran 50n 18u
 meas tran vref_mid avg v(xchan.xcore.vref) from=17u to=18u
-let first = 32 + floor((1.2 - vref_mid)/1.2m + 0.5)
-alterparam trim_code = $&first
+let first = 32 + floor((1.2 - vref_mid)/1.2e-3 + 0.5)
+set first_code = "$&first"
+set mid_vref = "$&vref_mid"
+alterparam trim_code = $first_code
 reset
 tran 50n 18u
 meas tran vref_first avg v(xchan.xcore.vref) from=17u to=18u
-let step = (first ne 32)*(vref_first - vref_mid)/(first - 32 + (first eq 32)) + (first eq 32)*1.2m
+let first = $first_code
+let vref_mid = $mid_vref
+let step = (first ne 32)*(vref_first - vref_mid)/(first - 32 + (first eq 32)) + (first eq 32)*1.2e-3
 let code = first + floor((1.2 - vref_first)/step + 0.5)
 let code = code*(code ge 0)*(code le 63) + 63*(code gt 63)
 echo trim_code = $&code

@@ -133,22 +133,13 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 ## 4. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit [FIGURE: commit of the final CI run] with an empty HOME and nothing else running. That run ended with [FIGURE: verdict of each configuration], and the figures of section 2 and of the datasheet that are not named otherwise are from it.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit [FIGURE: commit of the final CI run] with an empty HOME. `make mismatch` and `make crossings` ran beside it on the same machine, so its wall time is longer than on an idle machine, and its CPU time a little longer too. That run ended with [FIGURE: verdict of each configuration], and the figures of section 2 and of the datasheet that are not named otherwise are from it.
 
 | Run | Wall | CPU |
 |---|---|---|
 | Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | [FIGURE: wall time] | [FIGURE: CPU time] |
-| offset bench, 30 mismatch reads | | [FIGURE: offset CPU time] |
-| transfer bench, trim code, one channel read at each of -40, 27 and 85 C and the model, at each corner | | [FIGURE: transfer CPU time] |
-| wakeup bench, a temperature read and a reference read at each corner | | [FIGURE: wakeup CPU time] |
-| model bench, block benches, fit and 1 C sweep at each corner | | [FIGURE: model CPU time] |
-| planted fault in the model bench, at each corner | | [FIGURE: model fault CPU time] |
-| bandgap and bandgap_trim benches, with the 30 mismatch samples of the trim code | | [FIGURE: bandgap CPU time] |
-| planted fault in the bandgap bench, at each corner | | [FIGURE: bandgap fault CPU time] |
-| sequencer flow, two threads | | [FIGURE: flow CPU time] |
-| powerdown, supply, stability, noise, adc_load and the rest | | [FIGURE: remaining CPU time] |
 
-The per-bench figures are wall times of each run from the modification times of its files. Before the bandgap, a clean run took 175 to 178.5 CPU min, close to the 180 CPU min that a 2-core machine can give inside the CI limit of 120 minutes, and every channel read now also carries the bandgap and six more level shifters. The channel is therefore read once at each corner, by the transfer bench, which also gives the model agreement from those reads. The model bench reads no channel, so its planted fault reruns only block benches. The simulated array drops its 23 shorted dummy units, which carry no current and took about 7 % of a read (design note "CPU time of a channel read"). The aim is 150 CPU min, so that a 2-core machine finishes inside the limit with margin, and the run above [FIGURE: met or missed the 150 CPU min aim].
+One channel read of the transfer bench at tt, run alone with ngspice's `rusage`, took 108 s of CPU on commit 8f86900, 102 s without the array's 23 shorted dummy units, and 160 s with the bandgap and the six shifters of the trim code (design note "CPU time of a channel read"). Before the bandgap a clean run took 175 to 178.5 CPU min. The channel is now read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin. The run above [FIGURE: met or missed the 150 CPU min aim], and the miss stands in `signoff/pending` while it lasts.
 
 ## 5. Open items
 
