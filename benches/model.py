@@ -3,7 +3,6 @@
 # model.py    model fit and sweep in 1 C steps
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -58,10 +57,7 @@ def block_figures(npn, units, caps, trip, bandgap):
 
 
 def main():
-    folder = Path(runs.environment("SIGNOFF_DIR"))
-    header, netlist = runs.environment("SIGNOFF_HEADER"), runs.environment("SIGNOFF_NETLIST")
-    vdd, vdd_logic = readout.corner("vdd"), readout.corner("vdd_logic")
-    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    folder, header, netlist, vdd, vdd_logic, corner = runs.context()
 
     code, _ = runs.trim(folder, header, netlist)
     blocks = runs.start_blocks(folder, header, netlist)

@@ -213,3 +213,12 @@ def fitted(folder, runs, code, corner):
               " (make model-parameters copies the typical one into model/)")
     (folder / "tempsense_parameters.svh").write_text(fit.package(*parameters, source))
     return parameters
+
+
+def context():
+    """Run folder, sign-off header and netlist, supplies and corner name of a
+    command bench."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    return (folder, header, netlist, readout.corner("vdd"), readout.corner("vdd_logic"),
+            os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))

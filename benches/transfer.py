@@ -3,7 +3,6 @@
 # transfer.py    trimmed channel reads against the model
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -105,10 +104,7 @@ def drift_figures(bandgap, slope):
 # ------------------------------------------------------------------------------
 
 def main():
-    folder = Path(runs.environment("SIGNOFF_DIR"))
-    header, netlist = runs.environment("SIGNOFF_HEADER"), runs.environment("SIGNOFF_NETLIST")
-    vdd, vdd_logic = readout.corner("vdd"), readout.corner("vdd_logic")
-    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    folder, header, netlist, vdd, vdd_logic, corner = runs.context()
 
     # the production trim's stand-in: the code from the bandgap alone at 27 C
     code, _ = runs.trim(folder, header, netlist)

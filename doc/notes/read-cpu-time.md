@@ -37,3 +37,7 @@ The dummies carry no current, and the read's iterations, time points and output 
 - The model bench runs the block benches, the fit and the 1 C sweep with no channel read, so its planted fault runs in seconds.
 - The channel simulates the extracted array less its shorted dummies (`build/extracted/array_active.spice`, made by `layout/active_devices.py`).
 - Each channel read now also carries the bandgap and six more level shifters. The CPU time of the whole CI run with all of this is recorded in the README's section on run time.
+
+## 5. Result
+
+A clean-clone CI run of commit 6aa7ae2, with `make mismatch` and `make crossings` running beside it, took 47.2 min wall and 182.6 CPU-min. The bench restructure took out the model bench's reads, but a read with the bandgap and the six shifters of the trim code costs 160 s of CPU against 102 s without them, although the two add only 169 MOS to 743 and 36 npn13G2; a read with either one alone cost about 150 s, so the cost does not add up per device and was not run apart further. The 150 CPU-min aim is missed and stands in the pending list.
