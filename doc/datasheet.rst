@@ -9,7 +9,7 @@ hacdietempsense die-temperature sensor channel
 IHP SG13G2, sg13_hv devices on 3.0 to 3.6 V, logic at 1.2 V.
 
 Unless a figure says otherwise, it comes from the sign-off run that CI made on
-a clean clone of commit [FIGURE: commit of the final CI run] (``make test``,
+a clean clone of commit 6aa7ae2 (``make test``,
 section 4 of the README), and every table names where its figures come from.
 *Extracted* means the drawn current array and npn pair as extracted from their
 layouts with every other block from its schematic (signoff labels such figures
@@ -224,7 +224,8 @@ absent or below the detector trip, every level shifter is held in its
 power-down state and the sequencer is cleared.
 
 Figure 1 shows one temperature read at 27 C from enable to valid (extracted,
-typical corner, the transfer bench's 27 C read).
+typical corner, the transfer bench's 27 C read in the CI run of commit
+6aa7ae2, drawn by ``doc/plots.py``).
 
 .. image:: read_waveform.png
 
@@ -257,14 +258,14 @@ constants are listed below and coded in ``benches/readout.py``.
      - 1.440 V
      - 4 x 3/10 x 1.200 V, at the trimmed Vref
    * - V0
-     - Voff + [FIGURE: V0 - Voff from make v0]
-     - npn and bandgap trim benches at tt
+     - Voff + 71.07 mV
+     - ``make v0``, npn and bandgap trim benches at tt
    * - C2
-     - [FIGURE: C2 from make v0]
-     - npn and bandgap trim benches at tt
+     - -2.243e-4 /K
+     - ``make v0``, npn and bandgap trim benches at tt
    * - Vref bow, b1 to b3
-     - [FIGURE: Vref bow coefficients from make v0]
-     - bandgap trim bench at tt, Vref(T) - Vref(27 C) as a cubic in
+     - -1.274e-6 V/K, -2.585e-7 V/K2, 1.775e-10 V/K3
+     - ``make v0``, bandgap trim bench at tt, Vref(T) - Vref(27 C) as a cubic in
        T - 27 C, which the transfer bench takes out of its drift figure
 
 Each part is trimmed at 27 C through the radio's own ADC, in two steps.
@@ -302,11 +303,14 @@ error after the 27 C trim and the noise per conversion each way.
      - Error after the 27 C trim
      - Noise per conversion
    * - Trimmed Vref alone
-     - [FIGURE: error with the trimmed Vref alone]
-     - [FIGURE: noise with the trimmed Vref alone]
+     - The README's row "Error after 27 C trim" (transfer bench, extracted)
+     - The README's noise row (noise bench, extracted)
    * - Paired with R over 16 reads
-     - [FIGURE: error in paired use]
-     - [FIGURE: noise in paired use]
+     - 0.124, 0.098 and 0.159 C at tt, slow_cold and fast_hot (model bench,
+       model)
+     - Not run for paired use. One reference read carries 433, 357 and
+       499 uV rms at the output at tt, slow_cold and fast_hot (noise bench,
+       extracted, section 11)
 
 6. Bandgap
 ==========
@@ -375,33 +379,33 @@ drift left after V0 and C2).
      - slow_cold
      - fast_hot
    * - Vref at 27 C, code 32
-     - [FIGURE: vref at code 32, tt]
-     - [FIGURE: vref at code 32, slow_cold]
-     - [FIGURE: vref at code 32, fast_hot]
+     - 1.1990 V
+     - 1.2049 V
+     - 1.1955 V
    * - Largest step over the 64 codes
-     - [FIGURE: largest step, tt]
-     - [FIGURE: largest step, slow_cold]
-     - [FIGURE: largest step, fast_hot]
+     - 1.218 mV
+     - 1.226 mV
+     - 1.235 mV
    * - Vref(-40 C) - Vref(27 C) at the trim code
-     - [FIGURE: vref change to -40 C, tt]
-     - [FIGURE: vref change to -40 C, slow_cold]
-     - [FIGURE: vref change to -40 C, fast_hot]
+     - -1.129 mV
+     - -1.224 mV
+     - -1.074 mV
    * - Vref(85 C) - Vref(27 C) at the trim code
-     - [FIGURE: vref change to 85 C, tt]
-     - [FIGURE: vref change to 85 C, slow_cold]
-     - [FIGURE: vref change to 85 C, fast_hot]
+     - -0.909 mV
+     - -0.826 mV
+     - -0.932 mV
    * - Largest Vref change from 3.0 to 3.6 V at 27 C
-     - [FIGURE: supply shift, tt]
-     - [FIGURE: supply shift, slow_cold]
-     - [FIGURE: supply shift, fast_hot]
-   * - Vref noise over the band of the bandgap bench
-     - [FIGURE: bandgap bench noise and its band, tt]
-     - [FIGURE: bandgap bench noise, slow_cold]
-     - [FIGURE: bandgap bench noise, fast_hot]
+     - 0.671 mV
+     - 0.625 mV
+     - 0.646 mV
+   * - Vref noise as a read's four samples see it (over 100 Hz to 10 MHz)
+     - 73.6 uV rms (139.2 uV over 100 Hz to 10 MHz)
+     - 60.1 uV rms (112.2 uV)
+     - 86.6 uV rms (165.8 uV)
    * - Vref drift left after V0 and C2, worst of -40 and 85 C
-     - [FIGURE: vref drift, tt]
-     - [FIGURE: vref drift, slow_cold]
-     - [FIGURE: vref drift, fast_hot]
+     - -0.0001 mV
+     - -0.095 mV
+     - +0.055 mV
 
 7. npn pair
 ===========
@@ -410,7 +414,8 @@ Each side of the pair is four separate npn13G2 devices (Nx = 1) in parallel.
 The npn bench (``signoff sim signoff/tempsense.toml npn --corner CORNER``)
 drives each side with both currents and sweeps -40 to 85 C in 1 C steps. The
 table gives its figures from the extracted pair in the CI run of commit
-1646aff, except the last row.
+1646aff. The last row, with the design's V0 and C2, was not run at these
+three corners, and section 10 gives it at the seven crossings.
 
 .. list-table::
    :header-rows: 1
@@ -449,9 +454,9 @@ table gives its figures from the extracted pair in the CI run of commit
      - 69.3 mV, -1.651e-4 /K
      - 72.7 mV, -1.637e-4 /K
    * - Worst error after trim with the design's V0 and C2
-     - [FIGURE: npn error with the design's constants, tt]
-     - [FIGURE: npn error with the design's constants, slow_cold]
-     - [FIGURE: npn error with the design's constants, fast_hot]
+     - not run
+     - not run
+     - not run
 
 The curvature of dVbe comes from the model's nf(T), which the hbt corners do
 not move, so constants fitted at tt hold at the other corners (the npn alone
@@ -472,7 +477,7 @@ block alone, and each passes DRC, LVS and its row at the three corners
 (``signoff run signoff/array.toml``, ``signoff run signoff/npn_pair.toml``).
 The bandgap and every other block are simulated from their schematics with
 estimated wire loads. The table gives the figures of the ``signoff run`` of
-each drawn block in the CI run of commit 1646aff.
+each drawn block in the CI run of commit 6aa7ae2.
 
 .. list-table::
    :header-rows: 1
@@ -546,8 +551,12 @@ the constants fitted on the npn alone, before the bandgap (section 7).
      - 0.061 C
      - 0.065 C
 
-These errors come from the units alone, on top of the channel's nominal error.
-Figure 2 shows each sample.
+The run of ``make mismatch`` on the tree of commit 6aa7ae2 gave a worst of
+0.107 C (sample 3), a mean of the worst of 0.059 C and a sigma of 0.062 C
+(extracted). These errors come from the
+units alone, on top of the channel's nominal error. Figure 2 shows each
+sample of the earlier run on commit 1646aff, whose spread was the same within
+3 mC; it was not drawn again.
 
 .. image:: mismatch_spread.png
 
@@ -557,51 +566,11 @@ capacitors, the amplifier, the switches and the bandgap), beside the same
 runs of the nominal channel. Each sampled channel first finds its own trim
 code from its vref at 27 C, then runs nine reads at 27 C, whose mean trims
 the gain, and three reads each at -40 and 85 C, the pointer rotating as in
-use. The table gives each sample's worst trimmed error over the six test
-reads and its trim code, from the run of ``make mismatch`` on commit
-[FIGURE: rerun with the bandgap] (extracted).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - Sample
-     - Array alone
-     - Channel
-     - Channel less nominal
-     - Trim code
-   * - nominal
-     -
-     - [FIGURE: rerun with the bandgap]
-     -
-     - [FIGURE: rerun with the bandgap]
-   * - 1
-     - -0.038 C
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-   * - 2
-     - -0.052 C
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-   * - 3
-     - +0.034 C
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-   * - 4
-     - -0.057 C
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-     - [FIGURE: rerun with the bandgap]
-
-The specification allows 1.0 C after the trim. The last column, each sample's
-worst less the nominal channel's worst, is what the run prints. Where the two
-worsts lie at different reads it overstates the difference, as it did before
-the bandgap, when sample 3 was worst at a -40 C read and the nominal channel
-at 85 C. The channel carries the mismatch of every device and the first part
-the units' alone, so the two parts need not agree.
+use. In the run of ``make mismatch`` on the tree of commit 6aa7ae2 every
+channel run, the nominal ones included, stopped in its own trim search on a
+fault in the decks' control language. The decks have been mended since and
+the channel part has not been run again, so it has no figures with the
+bandgap in place.
 
 10. Crossings
 =============
@@ -612,9 +581,9 @@ beyond the three of sign-off: slow_hot (ss, 3.0 V, 85 C), fast_cold (ff,
 3.6 V, -40 C), fast_hot_low (ff, 3.0 V, 85 C), slow transistors with fast
 passives at -40 C, fast transistors with slow passives at 85 C, sf at -40 C
 and fs at 85 C. The table gives the range over the seven corners, from the
-run of ``make crossings`` on commit 32e3808 (with the thermal nodesets
-described below), with the drawn array and npn pair extracted and every other
-block from its schematic.
+run of ``make crossings`` on the tree of the CI run (commit 6aa7ae2), with
+the drawn array and npn pair extracted and every other block from its
+schematic. Every row was met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +603,7 @@ block from its schematic.
      - 0.094 to 0.245 uA (fast_cold)
    * - Detector response to a dip
      - 500 ns
-     - 101 to 179 ns (fast_hot_low)
+     - 101 to 180 ns (fast_hot_low)
    * - Bias start-up
      - 10 us
      - 0.21 to 0.41 us (slow_hot)
@@ -655,23 +624,20 @@ block from its schematic.
      - delay 3.2 to 7.7 ns (slow_hot), leakage at most 1.0 nA
    * - npn bench, worst error after trim with the design's V0 and C2
      -
-     - [FIGURE: rerun with the bandgap]
+     - -0.26 (sf at -40 C, fs at 85 C) to -0.34 C (fast_cold)
    * - Bandgap bench, every row
      - as its rows
-     - [FIGURE: bandgap bench at the crossings, once make crossings runs it]
+     - start-up 7.04 to 11.96 us (slow_hot), vref after a COFF switching
+       at most 25.8 uV (slow_hot), current 38.1 to 48.5 uA, power-down
+       current at most 0.0027 uA, phase margins at least 63.0 deg (core) and
+       58.3 deg (buffer, both fast_hot_low), npn junction at most 0.78 V
 
-At the fs_hot crossing the stability bench finds no operating point in
-auto-zero (the npn13G2's self-heating NaN, design note "Operating point of the
-loop benches"), and that case stands in the pending list. Two mends were run
-and neither is kept. A transient operating point for auto-zero at every
-temperature converged at fs_hot (67.7, 114.1 and 80.1 deg in auto-zero,
-transfer and hold) but failed at fast_hot in the CI run that followed.
-Nodesets of zero on the npn13G2 thermal nodes, which signoff's renaming of
-extracted nodes lets only the pair's own netlist carry, converged at every
-corner, and the table above is from the run of ``make crossings`` made with
-them (every row met). The earlier run without them gave the same ranges. In
-the CI run that followed they made the supply bench stop at fast_hot, so they
-were taken out again.
+The stability bench turns the npn13G2's self-heating off for its loop states
+(its rth scales with selft, and the pair heats by about 0.07 K, which has no
+bearing on loop gain), and with that it converged at fs_hot in this run
+(67.7, 114.1 and 80.1 deg in auto-zero, transfer and hold), where the
+ordinary auto-zero point had not been found before (design note "Operating
+point of the loop benches").
 
 11. Noise
 =========
@@ -698,21 +664,21 @@ the table below gives the rest (noise bench, extracted).
      - slow_cold
      - fast_hot
    * - Vref noise, 10 Hz to 10 GHz
-     - [FIGURE: noise bench vref noise, tt]
-     - [FIGURE: noise bench vref noise, slow_cold]
-     - [FIGURE: noise bench vref noise, fast_hot]
+     - 139.7 uV rms
+     - 121.8 uV rms
+     - 164.8 uV rms
    * - Vref's part of the temperature read noise
-     - [FIGURE: vref part in C, tt]
-     - [FIGURE: vref part in C, slow_cold]
-     - [FIGURE: vref part in C, fast_hot]
+     - 0.032 C rms
+     - 0.029 C rms
+     - 0.037 C rms
    * - One reference read, at the output
-     - [FIGURE: reference read noise, tt]
-     - [FIGURE: reference read noise, slow_cold]
-     - [FIGURE: reference read noise, fast_hot]
+     - 433 uV rms
+     - 357 uV rms
+     - 499 uV rms
    * - One reference read, referred to Vref
-     - [FIGURE: reference read noise referred to vref, tt]
-     - [FIGURE: reference read noise referred to vref, slow_cold]
-     - [FIGURE: reference read noise referred to vref, fast_hot]
+     - 722 uV rms
+     - 595 uV rms
+     - 831 uV rms
 
 Before the bandgap the estimate was 0.081, 0.068 and 0.092 C rms at tt,
 slow_cold and fast_hot (CI run of commit 1646aff), with the amplifier's own
@@ -788,25 +754,25 @@ gives the figures beyond the README's model rows.
      - fast_hot
    * - Difference before trim, read through the transistors' gain (transfer
        bench)
-     - [FIGURE: untrimmed difference, tt]
-     - [FIGURE: untrimmed difference, slow_cold]
-     - [FIGURE: untrimmed difference, fast_hot]
-   * - Unit current at 27 C (model bench, CI run of commit 1646aff)
+     - -0.114 C
+     - -0.065 C
+     - -0.182 C
+   * - Unit current at 27 C (model bench, CI run of commit 6aa7ae2)
      - 2.122 uA
      - 1.847 uA
      - 2.469 uA
 
 Figure 3 gives the trimmed error of the model in 1 C steps at the three
 corners, with the transistor reads at -40, 27 and 85 C on it (model and
-transfer benches).
+transfer benches, CI run of commit 6aa7ae2, drawn by ``doc/plots.py``).
 
 .. image:: error_over_temperature.png
 
 ``make model-parameters`` copies the typical corner's package into
 ``model/tempsense_parameters.svh`` for the sequencer testbench. The planted
 fault ``tests/faults/cf_unit_pasted_twice.patch``, an eleventh CF unit on the
-n side, moves the model's trimmed error to [FIGURE: model sweep error under
-the planted fault] and fails the model sweep row.
+n side, moves the model's trimmed error to 2.81 to 2.92 C over the three corners
+(model bench, model) and fails the model sweep row.
 
 14. Sequencer and flow
 ======================
@@ -863,8 +829,9 @@ block is simulated from its schematic, and a deck drives the block under test
 from bench sources where a neighbouring block would (the plate ramp's vcm and
 summing nodes, for example). Where a figure depends on the amplifier's bias,
 the deck runs twice, with iamp from the bias block and with an ideal 10 uA.
-The table gives the figures of the run of ``make characterisation`` on commit
-[FIGURE: commit of the characterisation run] (schematic).
+The table gives the figures of the run of ``make characterisation`` on the
+working tree that became commit f3026a9 (schematic). The blocks that it runs
+have not changed since; it does not include the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -992,5 +959,7 @@ built stand in ``signoff/pending``, which ``make test`` prints with the best
 figure and the reason of each. The slope row is out of reach within the
 specification's 17:1, four samples and 5:1 (design review DR-1, design notes
 "Slope before trim", attempts 1 to 3), the noise estimate misses its stretch
-limit (section 11), and the stability bench finds no operating point in
-auto-zero at the fs_hot crossing (section 10).
+limit (section 11), the reference read is 0.54 mV off its target at every
+corner, the CI run's CPU time misses its aim, the bandgap's drift under
+mismatch exceeds its budget, and the channel part of ``make mismatch`` has
+not run with the bandgap in place (section 9).

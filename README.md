@@ -50,65 +50,65 @@ The channel is built from eight leaf blocks, one SPICE file each under `circuits
 
 ## 2. Results
 
-The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array and npn pair as extracted from their layouts, every other block from its schematic (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 4, which also leaves its table in `build/signoff/tempsense/spec/table.md`. Rows that the bandgap cannot move keep the figures of the CI run of commit 1646aff, and their bench column names that run.
+The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array and npn pair as extracted from their layouts, every other block from its schematic (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 4, which also leaves its table in `build/signoff/tempsense/spec/table.md`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | [FIGURE: error tt] | [FIGURE: error slow_cold] | [FIGURE: error fast_hot] | transfer |
-| Error after 27 C trim, stretch | within 0.5 C | as above | | | transfer, [FIGURE: met or unmet] |
-| Slope before trim | 4.785 to 4.981 mV/K | [FIGURE: slope tt] | [FIGURE: slope slow_cold] | [FIGURE: slope fast_hot] | transfer, unmet (DR-1, out of reach) |
-| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | [FIGURE: residual offset] | | | offset, 30 mismatch samples |
-| Wake-up to output settled within 0.25 C | 40 us | [FIGURE: wake-up tt] | [FIGURE: wake-up slow_cold] | [FIGURE: wake-up fast_hot] | wakeup |
-| Active current from vdd | 350 uA | [FIGURE: active current] | | | wakeup |
-| Power-down current from vdd | 1 uA | | | [FIGURE: power-down current at 3.0 and 3.6 V] | powerdown |
-| Power-down current from vdd_logic, reported | | | | [FIGURE: vdd_logic power-down current] | powerdown |
-| Largest npn junction voltage, channel | 1.5 V | [FIGURE: junction tt] | [FIGURE: junction slow_cold] | [FIGURE: junction fast_hot] | wakeup |
-| Phase margin, auto-zero | 55 deg | 66.9 | 66.8 | 66.5 | stability (1646aff) |
-| Phase margin, transfer | 55 deg | 114.1 | 112.5 | 114.0 | stability (1646aff) |
-| Phase margin, common-mode loop | 50 deg | 74.6 | 74.8 | 74.3 | stability (1646aff) |
-| Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup (1646aff) |
-| Noise per conversion, estimate from .noise, across both sides and with vref | 0.05 C rms | [FIGURE: noise tt] | [FIGURE: noise slow_cold] | [FIGURE: noise fast_hot] | noise, unmet (stretch) |
-| Sequencer testbench failures, alone and around the model | 0 | 0 | | | logic (Icarus, 1646aff) |
-| Unknown outputs after reset | 0 | 0 | | | logic (Icarus, 1646aff) |
-| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | [FIGURE: agreement tt] | [FIGURE: agreement slow_cold] | [FIGURE: agreement fast_hot] | transfer (model and transistors) |
-| Model error after 27 C trim, 1 C steps | 1.0 C | [FIGURE: model error tt] | [FIGURE: model error slow_cold] | [FIGURE: model error fast_hot] | model (model) |
-| Sequencer slack, slow and fast Liberty corners, 5 % derate | 0 ns | 0.546 ns, 0.193 ns | | | flow (routed, 1646aff) |
-| Sequencer routing and antenna violations | 0 | 0, 0 | | | flow (routed, 1646aff) |
+| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.087 C | 0.018 C | 0.124 C | transfer |
+| Error after 27 C trim, stretch | within 0.5 C | as above | | | transfer, met |
+| Slope before trim | 4.785 to 4.981 mV/K | 5.249 mV/K | 5.245 mV/K | 5.251 mV/K | transfer, unmet (DR-1, out of reach) |
+| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -13.0 to +14.9 uV | | | offset, 30 mismatch samples |
+| Wake-up to output settled within 0.25 C | 40 us | 30.15 us | 30.15 us | 30.15 us | wakeup |
+| Active current from vdd | 350 uA | 258.8 uA | | | wakeup |
+| Power-down current from vdd | 1 uA | | | 0.131 uA (3.0 V), 0.193 uA (3.6 V) | powerdown |
+| Power-down current from vdd_logic, reported | | | | 0.366 uA | powerdown |
+| Largest npn junction voltage, channel | 1.5 V | 0.748 V | 0.823 V | 0.681 V | wakeup |
+| Phase margin, auto-zero | 55 deg | 66.9 | 66.8 | 66.5 | stability |
+| Phase margin, transfer | 55 deg | 114.1 | 112.5 | 114.0 | stability |
+| Phase margin, common-mode loop | 50 deg | 74.6 | 74.8 | 74.3 | stability |
+| Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup |
+| Noise per conversion, estimate from .noise, across both sides and with vref | 0.05 C rms | 0.087 C | 0.074 C | 0.098 C | noise, unmet (stretch) |
+| Sequencer testbench failures, alone and around the model | 0 | 0 | | | logic (Icarus) |
+| Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
+| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | 0.041 C | 0.058 C | 0.053 C | transfer (model and transistors) |
+| Model error after 27 C trim, 1 C steps | 1.0 C | 0.126 C | 0.076 C | 0.172 C | model (model) |
+| Sequencer slack, slow and fast Liberty corners, 5 % derate | 0 ns | 0.557 ns, 0.192 ns | | | flow (routed) |
+| Sequencer routing and antenna violations | 0 | 0, 0 | | | flow (routed) |
 
 The rows below are held by `signoff/tempsense.toml` as the project's own, from the design review record and the bandgap's own bench.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Array side current within 0.1 % after enable (R2-1) | 11 us | 5.86 us | 6.74 us | 5.16 us | startup (1646aff) |
-| Phase margin in hold with the ADC load (R2-2) | 55 deg | 80.5 | 80.7 | 80.0 | stability (1646aff) |
-| Phase margin, vcm follower | 55 deg | 75.1 | 76.5 | 73.5 | stability (1646aff) |
-| Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability (1646aff) |
-| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | [FIGURE: vcm edge current tt] | [FIGURE: vcm edge current slow_cold] | [FIGURE: vcm edge current fast_hot] | wakeup |
-| Output at valid against its settled value (DR-8) | 0.25 C | [FIGURE: valid error tt] | [FIGURE: valid error slow_cold] | [FIGURE: valid error fast_hot] | wakeup |
-| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | [FIGURE: reference read tt] | [FIGURE: reference read slow_cold] | [FIGURE: reference read fast_hot] | wakeup, second read |
-| Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | [FIGURE: npn node tt] | [FIGURE: npn node slow_cold] | [FIGURE: npn node fast_hot] | wakeup |
-| CIN/CF, both sides (R3-1) | 5 within 0.1 % | 5.000 | 5.000 | 5.000 | caps (1646aff) |
-| COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.3000 | 0.3000 | 0.3000 | caps (1646aff) |
-| Detector trip (R3-3) | 0.3 to 0.9 V | 0.598 V | 0.688 V | 0.503 V | supply_detector (1646aff) |
-| Detector current (R3-3) | 0.4 uA | 0.151 uA | 0.141 uA | 0.163 uA | supply_detector (1646aff) |
-| Dip to 0.3 V to shifters forced (R3-11) | 500 ns | 134 ns | 114 ns | 154 ns | supply_detector (1646aff) |
-| vdd current, vdd_logic absent (R3-3) | 1 uA | | | [FIGURE: vdd current, vdd_logic absent] | supply |
-| vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | [FIGURE: vdd current, vdd_logic ramp] | supply |
-| valid low until a new read after a dip (R3-11) | 29 us | | | [FIGURE: restart after a dip] | supply |
-| Reads restarted after dips agree (R3-11) | 0.25 C | | | [FIGURE: spread of restarted reads] | supply |
-| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | [FIGURE: acquisition error] | | adc_load |
-| Hold output after two acquisitions | 0.05 C | | [FIGURE: hold shift] | | adc_load |
-| Steering order through the d_cosim instance | 0 | 0 | 0 | 0 | cosim (1646aff) |
-| Bandgap trim code nearest 1.200 V at 27 C | 4 to 59 | [FIGURE: trim code tt] | [FIGURE: trim code slow_cold] | [FIGURE: trim code fast_hot] | bandgap_trim |
-| Bandgap trim code, 30 mismatch samples | 4 to 59 in every sample | [FIGURE: lowest and highest code of the samples] | | | bandgap_trim, 30 mismatch samples |
-| Bandgap trim step, mean over the 64 codes at 27 C | 1.0 to 1.4 mV | [FIGURE: step tt] | [FIGURE: step slow_cold] | [FIGURE: step fast_hot] | bandgap_trim |
-| Bandgap smallest step (monotonic code) | above 0 | [FIGURE: smallest step tt] | [FIGURE: smallest step slow_cold] | [FIGURE: smallest step fast_hot] | bandgap_trim |
-| Bandgap start-up, pwr rising to vref within 0.1 mV | 16 us | [FIGURE: start-up tt] | [FIGURE: start-up slow_cold] | [FIGURE: start-up fast_hot] | bandgap |
-| vref 3.0 us after a COFF switching, against its settled value | 50 uV | [FIGURE: COFF recovery tt] | [FIGURE: COFF recovery slow_cold] | [FIGURE: COFF recovery fast_hot] | bandgap |
-| Bandgap active current from vdd | 60 uA | [FIGURE: bandgap current] | | | bandgap |
-| Bandgap power-down current from vdd | 0.1 uA | [FIGURE: bandgap power-down current, at the corners where it is held] | | | bandgap |
-| Phase margin of each bandgap loop | 55 deg | [FIGURE: margin of each loop tt] | [FIGURE: margin of each loop slow_cold] | [FIGURE: margin of each loop fast_hot] | bandgap |
-| Largest npn junction voltage, bandgap | 1.5 V | [FIGURE: bandgap junction tt] | [FIGURE: bandgap junction slow_cold] | [FIGURE: bandgap junction fast_hot] | bandgap |
+| Array side current within 0.1 % after enable (R2-1) | 11 us | 5.86 us | 6.74 us | 5.16 us | startup |
+| Phase margin in hold with the ADC load (R2-2) | 55 deg | 80.5 | 80.7 | 80.0 | stability |
+| Phase margin, vcm follower | 55 deg | 75.1 | 76.5 | 73.5 | stability |
+| Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability |
+| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.022 nA | 0.093 nA | 0.0034 nA | wakeup |
+| Output at valid against its settled value (DR-8) | 0.25 C | 2.0e-5 C | 3.8e-6 C | 3.1e-6 C | wakeup |
+| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 0.545 mV | 0.543 mV | 0.545 mV | wakeup, second read, unmet |
+| Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -0.039 V | -0.031 V | -0.048 V | wakeup |
+| CIN/CF, both sides (R3-1) | 5 within 0.1 % | 5.000 | 5.000 | 5.000 | caps |
+| COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.3000 | 0.3000 | 0.3000 | caps |
+| Detector trip (R3-3) | 0.3 to 0.9 V | 0.598 V | 0.688 V | 0.503 V | supply_detector |
+| Detector current (R3-3) | 0.4 uA | 0.151 uA | 0.141 uA | 0.163 uA | supply_detector |
+| Dip to 0.3 V to shifters forced (R3-11) | 500 ns | 134 ns | 115 ns | 154 ns | supply_detector |
+| vdd current, vdd_logic absent (R3-3) | 1 uA | | | 0.033 uA | supply |
+| vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | 0.552 uA | supply |
+| valid low until a new read after a dip (R3-11) | 29 us | | | 30.05 us | supply |
+| Reads restarted after dips agree (R3-11) | 0.25 C | | | 4.0e-6 C | supply |
+| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.0044 C | | adc_load |
+| Hold output after two acquisitions | 0.05 C | | 3.5e-5 C | | adc_load |
+| Steering order through the d_cosim instance | 0 | 0 | 0 | 0 | cosim |
+| Bandgap trim code nearest 1.200 V at 27 C | 4 to 59 | 33 | 28 | 36 | bandgap_trim |
+| Bandgap trim code, 30 mismatch samples | 4 to 59 in every sample | 18 (sample 22) to 47 (sample 17) | | | bandgap_trim, 30 mismatch samples |
+| Bandgap trim step, mean over the 64 codes at 27 C | 1.0 to 1.4 mV | 1.207 mV | 1.206 mV | 1.209 mV | bandgap_trim |
+| Bandgap smallest step (monotonic code) | above 0 | 1.149 mV | 1.182 mV | 1.125 mV | bandgap_trim |
+| Bandgap start-up, pwr rising to vref within 0.1 mV | 16 us | 9.00 us | 11.31 us | 7.26 us | bandgap |
+| vref 3.0 us after a COFF switching, against its settled value | 50 uV | 6.1 uV | 3.4 uV | 3.9 uV | bandgap |
+| Bandgap active current from vdd | 60 uA | 40.9 uA | | | bandgap |
+| Bandgap power-down current from vdd | 0.1 uA | 0.0013 uA | 0.0010 uA | 0.0027 uA | bandgap |
+| Phase margin of each bandgap loop, core and buffer | 55 deg | 65.9, 61.7 | 69.2, 65.2 | 63.2, 58.3 | bandgap |
+| Largest npn junction voltage, bandgap | 1.5 V | 0.696 V | 0.780 V | 0.621 V | bandgap |
 
 The slow_cold column of the wake-up bench is the run that DR-3 asks for, with the slowest bias start. The vdd current in power-down includes the vdd_logic detector's current, which is drawn in every power-down.
 
@@ -133,13 +133,13 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 ## 4. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit [FIGURE: commit of the final CI run] with an empty HOME. `make mismatch` and `make crossings` ran beside it on the same machine, so its wall time is longer than on an idle machine, and its CPU time a little longer too. That run ended with [FIGURE: verdict of each configuration], and the figures of section 2 and of the datasheet that are not named otherwise are from it.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit 6aa7ae2 with an empty HOME. `make mismatch` and `make crossings` ran beside it on the same machine, so its wall time is longer than on an idle machine, and its CPU time a little longer too. That run ended with SIGNOFF PASS on array and npn_pair and SIGNOFF OPEN on tempsense, where 49 of the 51 items of the specification passed and 4 of the 4 planted faults were caught. The two open items are the slope row, pending as out of reach, and the reference read row, pending. The figures of section 2 and of the datasheet that are not named otherwise are from it.
 
 | Run | Wall | CPU |
 |---|---|---|
-| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | [FIGURE: wall time] | [FIGURE: CPU time] |
+| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 47.2 min | 182.6 min (10,766.7 s user, 189.5 s system) |
 
-One channel read of the transfer bench at tt, run alone with ngspice's `rusage`, took 108 s of CPU on commit 8f86900, 102 s without the array's 23 shorted dummy units, and 160 s with the bandgap and the six shifters of the trim code (design note "CPU time of a channel read"). Before the bandgap a clean run took 175 to 178.5 CPU min. The channel is now read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin. The run above [FIGURE: met or missed the 150 CPU min aim], and the miss stands in `signoff/pending` while it lasts.
+One channel read of the transfer bench at tt, run alone with ngspice's `rusage`, took 108 s of CPU on commit 8f86900, 102 s without the array's 23 shorted dummy units, and 160 s with the bandgap and the six shifters of the trim code (design note "CPU time of a channel read"). Before the bandgap a clean run took 175 to 178.5 CPU min. The channel is now read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin. The run above missed it with 182.6 CPU min, and the miss stands in `signoff/pending` while it lasts.
 
 ## 5. Open items
 
