@@ -138,6 +138,7 @@ The following times were measured on the 8-core build machine, from `/usr/bin/ti
 | Run | Wall | CPU |
 |---|---|---|
 | Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 47.2 min | 182.6 min (10,766.7 s user, 189.5 s system) |
+| The same on a clean clone of commit 71aedd9 (since 6aa7ae2: the mismatch decks, one shared reader in the transfer and model benches, documents), nothing beside it | 34.9 min | 218.9 min (13,059.2 s user, 73.3 s system) |
 
 One channel read of the transfer bench at tt, run alone with ngspice's `rusage`, took 108 s of CPU on commit 8f86900, 102 s without the array's 23 shorted dummy units, and 160 s with the bandgap and the six shifters of the trim code (design note "CPU time of a channel read"). Before the bandgap a clean run took 175 to 178.5 CPU min. The channel is now read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin. The run above missed it with 182.6 CPU min, and the miss stands in `signoff/pending` while it lasts.
 
