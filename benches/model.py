@@ -59,10 +59,10 @@ def block_figures(npn, units, caps, trip, bandgap):
 def main():
     folder, header, netlist, vdd, vdd_logic, corner = runs.context()
 
-    code, _ = runs.trim(folder, header, netlist)
+    code = runs.trim(folder, header, netlist)
     blocks = runs.start_blocks(folder, header, netlist)
     try:
-        parameters = runs.fitted(folder, blocks, code, corner)
+        parameters = runs.fitted(folder, blocks, corner)
     finally:
         runs.stop(blocks)
     model = runs.model_reads(folder, vdd, vdd_logic, *SWEEP, code)

@@ -185,15 +185,15 @@ BANDGAP = ROOT / "benches" / "bandgap_trim.sp"
 
 def trim(folder, header, netlist):
     """The bandgap alone over its codes at 27 C, and its Vref table, with the
-    figures of its post script in post.log as signoff would leave them; the
-    code nearest the target and the folder that the fit reads."""
+    figures of its post script in post.log as signoff would leave them, in
+    the folder that the fit reads; the code nearest the target."""
     import bandgap
     run_folder = folder / "bandgap"
     process = start(run_folder, assemble(BANDGAP, header, netlist))
     finish("bandgap", run_folder, process)
     figures = bandgap.trim_bench_figures(str(run_folder))
     (run_folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
-    return int(figures["trim_code"]), run_folder
+    return int(figures["trim_code"])
 
 
 def start_blocks(folder, header, netlist):
@@ -201,9 +201,10 @@ def start_blocks(folder, header, netlist):
             for name, deck in BLOCKS.items()]
 
 
-def fitted(folder, runs, code, corner):
-    """Waits for the block runs, fits the model at the trim code and writes
-    its parameter package into folder."""
+def fitted(folder, runs, corner):
+    """Waits for the block runs, fits the model (its bandgap about the trim
+    code that trim left in post.log) and writes its parameter package into
+    folder."""
     import fit
     for name, run_folder, process in runs:
         finish(name, run_folder, process)

@@ -107,7 +107,7 @@ def main():
     folder, header, netlist, vdd, vdd_logic, corner = runs.context()
 
     # the production trim's stand-in: the code from the bandgap alone at 27 C
-    code, _ = runs.trim(folder, header, netlist)
+    code = runs.trim(folder, header, netlist)
 
     started = []
     try:
@@ -118,7 +118,7 @@ def main():
             started.append((f"read at {temp:g} C", read_folder, runs.start(read_folder, text)))
         blocks = runs.start_blocks(folder, header, netlist)
         started += blocks
-        npn, units, caps, trip, bandgap = runs.fitted(folder, blocks, code, corner)
+        npn, units, caps, trip, bandgap = runs.fitted(folder, blocks, corner)
         model = runs.model_reads(folder, vdd, vdd_logic, *TEMPERATURES[::2], 1.0, code)
         for name, read_folder, process in started[:len(TEMPERATURES)]:
             runs.finish(name, read_folder, process)
