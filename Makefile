@@ -8,6 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
+# A recipe that pipes a run through tee fails when the run fails
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+# Transparent huge pages for the simulators' heaps, where the kernel gives them
+# on request: a read's device data spans more pages than the processor's
+# address cache holds (design note "CPU time of a channel read")
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all read v0 model-parameters plots mismatch crossings logic test unit signoff pending clean
 
 all: read

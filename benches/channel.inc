@@ -8,6 +8,15 @@
 * of the channel benches"); .noise, which it breaks, is not run on the channel
 .option klu
 
+* Truncation tolerance 3 rather than the 1 that ngspice takes whenever XSPICE
+* devices are present: a sixth fewer Newton iterations in a read at tt, its
+* output and those of the 30 offset samples within 0.2 uV, and every sample
+* ran (design note "CPU time of a channel read"). At 7, the read at tt and 5
+* of the 30 offset samples stopped with 'timestep too small' where the array's
+* current reaches the npn pair. ngspice keeps the first xtrtol that a deck
+* gives, so a deck that includes this file can set its own before it.
+.option xtrtol=3
+
 * vdd ramped at power-on so the run starts from a defined zero state; each
 * deck drives vdd_logic (Vlogic) itself
 Vvdd   vdd       0 PWL(0 0 200n {vdd})

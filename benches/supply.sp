@@ -3,6 +3,11 @@ channel with the logic supply absent, ramping and dipping
 * supply.sp    logic supply absent, ramped and dipped under vdd
 * ------------------------------------------------------------------------------
 
+* Truncation tolerance 1, as ngspice sets it for XSPICE devices: the bench
+* stopped with 'timestep too small' at 3. Given before the include, since
+* ngspice keeps the first xtrtol of a deck.
+.option xtrtol=1
+
 .include channel.inc
 
 * Sparse 1.3, as before the other channel benches moved to KLU: with the

@@ -41,3 +41,34 @@ The dummies carry no current, and the read's iterations, time points and output 
 ## 5. Result
 
 A clean-clone CI run of commit 6aa7ae2, with `make mismatch` and `make crossings` running beside it, took 47.2 min wall and 182.6 CPU-min. The bench restructure took out the model bench's reads, but a read with the bandgap and the six shifters of the trim code costs 160 s of CPU against 102 s without them, although the two add only 169 MOS to 743 and 36 npn13G2; a read with either one alone cost about 150 s, so the cost does not add up per device and was not run apart further. The 150 CPU-min aim is missed and stands in the pending list.
+
+## 6. Second pass, with the bandgap in every read
+
+A second clean-clone run, of commit 71aedd9 with nothing beside it, took 218.9 CPU-min. Its offset bench (30 reads) took about 46 % of the channel benches' run time, the transfer bench 24 %, wakeup 9 % and power-down 6 % (sums of each run's time in its log folder).
+
+Where the time goes. A read at tt run under `perf record` spent 57 % of its samples in the PSP model (`psp103.osdi`), 15 % in the maths library that the model calls, and 22 % in ngspice itself (VBIC, KLU, XSPICE). The PSP share follows the MOS count, and 480 of the channel's about 880 MOS sit in the 32 level shifters.
+
+Timing on this machine moves by up to a fifth between runs of the same deck at different hours, so every comparison below ran side by side, started together.
+
+| Read at tt (deck of the transfer bench) | CPU | Newton iterations |
+|---|---|---|
+| first 12 us: channel as built | 49.7 s | 9,171 |
+| first 12 us: ideal 1.2 V in place of the bandgap, trim shifters as built | 44.8 s | 8,556 |
+| first 12 us: bandgap as built, trim code lines from ideal sources | 47.8 s | 9,134 |
+| first 12 us: neither | 36.9 s | 8,564 |
+| whole read, channel as built | 193.3 s | 29,750 |
+| whole read, truncation tolerance 3 (`xtrtol=3`) | 158.9 s | 25,052 |
+| whole read, channel as built | 168.7 s | 29,750 |
+| whole read, the same with huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`) | 157.6 s | 29,750 |
+| whole read, `xtrtol=3` and huge pages | 123.1 s | 25,052 |
+| whole read, `xtrtol=5` and huge pages | 118.8 s | 22,963 |
+| whole read, `xtrtol=7` | stopped at 4.34 us | |
+| whole read, `xtrtol=7`, npn13G2 self-heating off | stopped at 4.34 us | |
+
+The cases with ideal sources break the project's rule against ideal parts between blocks and served only to find the cost: the six trim shifters added 21 % to the first 12 us and the bandgap 30 %, both together 35 %, more than their device count gives; neither can leave the channel. At 4.34 us the array's current reaches the npn pair, and with a truncation tolerance of 7 Newton's iterations in the pair's first npn13G2 found no solution at any time step, with the self-heating on or off; a read with reltol 1e-3 and the tolerance at 1 stopped at the same time in one of the bandgap's npn13G2. The output of the read (65.00 mV) was the same within one unit of the sixth digit that the bench writes in every case that ran.
+
+Kept:
+
+- `xtrtol=3` in benches/channel.inc for every channel bench but the supply bench, which keeps 1 as it stopped at 3 before. All 30 offset samples ran with it at tt and each output moved by at most 0.18 uV (row figure 14.90 uV against 14.9 uV); the wakeup bench at tt, the power-down bench at fast_hot and the ADC load bench at slow_cold ran and moved no figure by more than a tenth of its margin (reference read 545.56 against 545.30 uV, power-down 0.19299 against 0.19299 uA, ADC acquisition 0.0054 against 0.0044 C of 0.05 C). 5 was about 4 % faster again and was not taken, to keep a margin from the tolerance that fails.
+- Huge pages for the simulators' heaps, through `GLIBC_TUNABLES` in the Makefile, where the kernel gives them on request. The results are the same; the gain was 7 % in the one pair of runs above.
+- The Makefile's recipes that pipe a run through `tee` now fail when the run fails; `make mismatch` had reported success on a run that lost a sample.
