@@ -11,6 +11,9 @@ IHP SG13G2, sg13_hv devices on 3.0 to 3.6 V, logic at 1.2 V.
 Unless a figure says otherwise, it comes from the sign-off run that CI made on
 a clean clone of commit 6aa7ae2 (``make test``,
 section 4 of the README), and every table names where its figures come from.
+The later CI run of commit 13275ef, whose channel benches take a truncation
+tolerance of 3, gave every row's figure within 0.5 % of that run but for the
+ADC load and valid-settling rows, which the README's results give from it.
 *Extracted* means the drawn current array and npn pair as extracted from their
 layouts with every other block from its schematic (signoff labels such figures
 "schematic", since not every block is drawn), *schematic* means every block
@@ -568,9 +571,54 @@ code from its vref at 27 C, then runs nine reads at 27 C, whose mean trims
 the gain, and three reads each at -40 and 85 C, the pointer rotating as in
 use. In the run of ``make mismatch`` on the tree of commit 6aa7ae2 every
 channel run, the nominal ones included, stopped in its own trim search on a
-fault in the decks' control language. The decks have been mended since and
-the channel part has not been run again, so it has no figures with the
-bandgap in place.
+fault in the decks' control language. With the decks mended, the run of
+``make mismatch`` on the tree of commit 63397da gave the table below
+(schematic channel with the extracted array and npn pair; worst trimmed error
+over the reads at -40 and 85 C). The trim part of sample 3 was killed by the
+kernel's out-of-memory killer, its nine-read run having grown to 3.2 GB while
+fifteen other simulations ran beside it, so sample 3 has no channel figure;
+the four samples have not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 24 20
+
+   * - Sample
+     - Array alone
+     - Channel
+     - Channel less nominal
+     - Trim code
+   * - 1
+     - +0.076 C
+     - -0.191 C
+     - -0.278 C
+     - 35
+   * - 2
+     - -0.044 C
+     - +0.291 C
+     - +0.205 C
+     - 34
+   * - 3
+     - -0.107 C
+     - killed
+     -
+     -
+   * - 4
+     - +0.056 C
+     - +0.097 C
+     - +0.010 C
+     - 41
+   * - nominal
+     -
+     - +0.087 C
+     -
+     - 33
+
+The channel's spread is larger than the array's alone: the bandgap's drift
+left after the 27 C trim strays by up to 1.33 mV under 30 samples at tt
+(design note "Bandgap trim by a current DAC"),
+and a millivolt of drift is 0.23 C at the ends of the range. Paired reads
+remove it.
 
 10. Crossings
 =============
@@ -960,6 +1008,6 @@ figure and the reason of each. The slope row is out of reach within the
 specification's 17:1, four samples and 5:1 (design review DR-1, design notes
 "Slope before trim", attempts 1 to 3), the noise estimate misses its stretch
 limit (section 11), the reference read is 0.54 mV off its target at every
-corner, the CI run's CPU time misses its aim, the bandgap's drift under
-mismatch exceeds its budget, and the channel part of ``make mismatch`` has
-not run with the bandgap in place (section 9).
+corner (design note "Error of the reference read"), the bandgap's drift under
+mismatch exceeds its budget, and the channel part of ``make mismatch`` ran
+three of its four samples (section 9).

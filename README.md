@@ -84,8 +84,8 @@ The rows below are held by `signoff/tempsense.toml` as the project's own, from t
 | Phase margin, vcm follower | 55 deg | 75.1 | 76.5 | 73.5 | stability |
 | Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability |
 | CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.022 nA | 0.093 nA | 0.0034 nA | wakeup |
-| Output at valid against its settled value (DR-8) | 0.25 C | 2.0e-5 C | 3.8e-6 C | 3.1e-6 C | wakeup |
-| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 0.545 mV | 0.543 mV | 0.545 mV | wakeup, second read, unmet |
+| Output at valid against its settled value (DR-8) | 0.25 C | 1.5e-5 C | 4.5e-6 C | 2.6e-6 C | wakeup |
+| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 0.546 mV | 0.544 mV | 0.546 mV | wakeup, second read, unmet |
 | Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -0.039 V | -0.031 V | -0.048 V | wakeup |
 | CIN/CF, both sides (R3-1) | 5 within 0.1 % | 5.000 | 5.000 | 5.000 | caps |
 | COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.3000 | 0.3000 | 0.3000 | caps |
@@ -96,8 +96,8 @@ The rows below are held by `signoff/tempsense.toml` as the project's own, from t
 | vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | 0.552 uA | supply |
 | valid low until a new read after a dip (R3-11) | 29 us | | | 30.05 us | supply |
 | Reads restarted after dips agree (R3-11) | 0.25 C | | | 4.0e-6 C | supply |
-| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.0044 C | | adc_load |
-| Hold output after two acquisitions | 0.05 C | | 3.5e-5 C | | adc_load |
+| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.0054 C | | adc_load |
+| Hold output after two acquisitions | 0.05 C | | 7.3e-5 C | | adc_load |
 | Steering order through the d_cosim instance | 0 | 0 | 0 | 0 | cosim |
 | Bandgap trim code nearest 1.200 V at 27 C | 4 to 59 | 33 | 28 | 36 | bandgap_trim |
 | Bandgap trim code, 30 mismatch samples | 4 to 59 in every sample | 18 (sample 22) to 47 (sample 17) | | | bandgap_trim, 30 mismatch samples |
@@ -133,14 +133,15 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 ## 4. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone of commit 6aa7ae2 with an empty HOME. `make mismatch` and `make crossings` ran beside it on the same machine, so its wall time is longer than on an idle machine, and its CPU time a little longer too. That run ended with SIGNOFF PASS on array and npn_pair and SIGNOFF OPEN on tempsense, where 49 of the 51 items of the specification passed and 4 of the 4 planted faults were caught. The two open items are the slope row, pending as out of reach, and the reference read row, pending. The figures of section 2 and of the datasheet that are not named otherwise are from it.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone with an empty HOME. The last run, of commit 13275ef, had nothing beside it and ended with SIGNOFF PASS on array and npn_pair and SIGNOFF OPEN on tempsense, where 49 of the 51 items of the specification passed and 4 of the 4 planted faults were caught. The two open items are the slope row, pending as out of reach, and the reference read row, pending. The figures of section 2 are from it; the datasheet names the run of each of its own.
 
 | Run | Wall | CPU |
 |---|---|---|
-| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense) | 47.2 min | 182.6 min (10,766.7 s user, 189.5 s system) |
-| The same on a clean clone of commit 71aedd9 (since 6aa7ae2: the mismatch decks, one shared reader in the transfer and model benches, documents), nothing beside it | 34.9 min | 218.9 min (13,059.2 s user, 73.3 s system) |
+| Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense), commit 6aa7ae2, `make mismatch` and `make crossings` beside it | 47.2 min | 182.6 min (10,766.7 s user, 189.5 s system) |
+| The same, commit 71aedd9 (since 6aa7ae2: the mismatch decks, one shared reader in the transfer and model benches, documents), nothing beside it | 34.9 min | 218.9 min (13,059.2 s user, 73.3 s system) |
+| The same, commit 13275ef (truncation tolerance 3 in the channel benches, huge pages), nothing beside it | 26.1 min | 149.8 min (8,928.7 s user, 58.4 s system) |
 
-One channel read of the transfer bench at tt, run alone with ngspice's `rusage`, took 108 s of CPU on commit 8f86900, 102 s without the array's 23 shorted dummy units, and 160 s with the bandgap and the six shifters of the trim code (design note "CPU time of a channel read"). Before the bandgap a clean run took 175 to 178.5 CPU min. The channel is now read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin. The run above missed it with 182.6 CPU min, and the miss stands in `signoff/pending` while it lasts.
+The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin, and the last run met it by 0.2 min. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
 
 ## 5. Open items
 

@@ -72,3 +72,5 @@ Kept:
 - `xtrtol=3` in benches/channel.inc for every channel bench but the supply bench, which keeps 1 as it stopped at 3 before. All 30 offset samples ran with it at tt and each output moved by at most 0.18 uV (row figure 14.90 uV against 14.9 uV); the wakeup bench at tt, the power-down bench at fast_hot and the ADC load bench at slow_cold ran and moved no figure by more than a tenth of its margin (reference read 545.56 against 545.30 uV, power-down 0.19299 against 0.19299 uA, ADC acquisition 0.0054 against 0.0044 C of 0.05 C). 5 was about 4 % faster again and was not taken, to keep a margin from the tolerance that fails.
 - Huge pages for the simulators' heaps, through `GLIBC_TUNABLES` in the Makefile, where the kernel gives them on request. The results are the same; the gain was 7 % in the one pair of runs above.
 - The Makefile's recipes that pipe a run through `tee` now fail when the run fails; `make mismatch` had reported success on a run that lost a sample.
+
+Result: the clean-clone CI run of commit 13275ef, with nothing beside it, took 26.1 min wall and 149.8 CPU-min (8,928.7 s user, 58.4 s system), inside the 150 CPU-min aim by 0.2 min; every row's figure stayed within 0.5 % of the run of 6aa7ae2 but for the ADC load and valid-settling rows, which moved by less than a tenth of their margins. Given how far runs of one tree stray on this machine, the margin is thin; the aim of 120 CPU-min is not met.
