@@ -247,8 +247,9 @@ Figures of the runs are given in the README and the datasheet, with the run that
      - blocks the CI time aim
      - The transfer bench takes its code from the bandgap alone at 27 C and
        reads the channel once at each corner, the reference read is the
-       wakeup bench's second read, the model bench runs no channel read, and
-       the simulated array drops its 23 shorted dummies.
+       wakeup bench's second read, the model bench runs no channel read,
+       the simulated array drops its 23 shorted dummies, and the channel
+       benches but the supply bench take a truncation tolerance of 3.
      - CI wall and CPU time in the README
    * - BG-4
      - A vdd_logic dip to 0.3 V leaves the trim flip-flops below their

@@ -2,11 +2,11 @@
 
 ## 1. What failed
 
-The reference read row holds the output R of a reference read within 0.1 mV of -2 (COFF/CF) Vref at every corner. The wakeup bench's second read gave R 545.3, 543.5 and 545.0 uV less negative than that at tt, slow_cold and fast_hot (CI run of commit 6aa7ae2, schematic channel with the extracted array and npn pair), so the row is missed by a factor of 5.5.
+The reference read row holds the output R of a reference read within 0.1 mV of -2 (COFF/CF) Vref at every corner. The wakeup bench's second read gave R 545.3, 543.5 and 545.0 uV less negative than that at tt, slow_cold and fast_hot (CI run of commit 6aa7ae2, schematic channel with the extracted array and npn pair), and 545.6, 543.8 and 545.7 uV in the CI run of commit 13275ef, so the row is missed by a factor of 5.5.
 
 ## 2. What was run
 
-Scratch decks made from the wakeup bench's deck at commit 63397da, each one reference read alone (enable at 2 us, ref_read high at the start of the read, R averaged from 35.45 to 35.95 us, as the bench averages the last 0.5 us of a read), run one at a time outside the project:
+Scratch decks made from the wakeup bench's deck at commit 63397da, each one reference read alone (enable at 2 us, ref_read high at the start of the read, R averaged from 35.45 to 35.95 us, as the bench averages the last 0.5 us of a read), run outside the project:
 
 | Case | Corner | R + 0.6 Vref |
 |---|---|---|
@@ -24,10 +24,11 @@ The ideal-reference cases replace an analog block by an ideal source, which no b
 
 - The bandgap does not carry it: an ideal 1.200 V gives the same error within 0.5 uV.
 - It is nearly proportional to Vref: 484.5 uV per volt of Vref and -37 uV at zero, from the 1.2 V and 0.6 V cases at tt. That is an effective COFF/CF about 0.081 % below 0.3.
-- It is the same within 1 % at the three corners, while the amplifier's DC gain moves from 88.2 to 91.2 dB between them (`make characterisation`), so the amplifier's finite gain alone does not set it. Nor does a fixed wire load against the unit capacitors: the caps bench gives CF 4.425 pF at slow_cold and 3.627 pF at fast_hot, so such a ratio would move by a fifth between them. The ratios of the units themselves are exact (caps bench, 0.3 and 5).
+- It is the same within 1 % at the three corners, while the amplifier's DC gain moves from 88.2 to 91.2 dB between them (`make characterisation`), so the amplifier's finite gain alone does not set it. Nor does a fixed wire load against the unit capacitors: the caps bench gives CF 4.425 pF at slow_cold and 3.627 pF at fast_hot, so such a ratio would move by a fifth between them. The ratios of the units themselves are exact (caps bench, 0.3 and 5). What is left are ratios between kit MIM capacitors: besides CIN, COFF and CF, the only ones on the signal path are the two output loads of the bench (5.3 pF) and the amplifier's Miller capacitors (1.5 pF).
 - The output loads carry about a fifth of it (106 uV).
+- At slow_cold, tt and fast_hot with the ideal 1.2 V reference the summing nodes stood 19.2, 22 and 27.6 uV apart in the transfers, as the amplifier's gain gives, and the output at the end of transfer 1 was 0.156, 0.21 and 0.30 mV short, but the final outputs were -719.459, -719.456 and -719.453 mV. The steps between them differ by corner and make up the difference, so what is left at the end of the read does not follow the amplifier's gain.
 - Along the read at tt with the ideal 1.2 V reference, the output settled at -719.790 mV by the end of transfer 1 (0.21 mV short of -720.000 mV); the summing nodes then stood 22 uV apart, 90.3 dB below the output. The switch events after it moved the output by -0.135 mV (transfer 1 switches open), +0.085 mV (chopper), +0.07 mV net over transfer 2, +0.225 mV (transfer 2 switches open) and +0.087 mV (chopper), to -719.456 mV at the end.
 
 ## 4. Status
 
-Not fixed. The error sits in the amplifier and the charge that its switches and chopper leave on the summing nodes and outputs, the part that the amplifier rework and the drawn capacitor network and amplifier will change; it is the same at every corner, so in the production trim it moves Vref by about 0.9 mV (0.05 C at -40 C) and in paired use it is a constant that the paired readout constants take in. The row stays in the pending list with this reason.
+Not fixed. The runs point to the amplifier and to the charge that the transfer switches and the chopper leave on the summing nodes and outputs when they open or toggle, which the amplifier rework and the drawn capacitor network and amplifier will change; they were not taken further apart. The error is the same at every corner, and a production trim that aims R at -0.720 V sets Vref about 0.9 mV high for it, 0.05 C at -40 C at the sensitivity that the datasheet gives for a constant Vref error. The row stays in the pending list with this reason.
