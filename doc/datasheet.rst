@@ -554,9 +554,9 @@ the constants fitted on the npn alone, before the bandgap (section 7).
      - 0.061 C
      - 0.065 C
 
-The run of ``make mismatch`` on the tree of commit 6aa7ae2 gave a worst of
-0.107 C (sample 3), a mean of the worst of 0.059 C and a sigma of 0.062 C
-(extracted). These errors come from the
+The runs of ``make mismatch`` on the trees of commits 6aa7ae2 and 2a3f1f7
+gave a worst of 0.107 C (sample 3), a mean of the worst of 0.059 C and a
+sigma of 0.062 C (extracted). These errors come from the
 units alone, on top of the channel's nominal error. Figure 2 shows each
 sample of the earlier run on commit 1646aff, whose spread was the same within
 3 mC; it was not drawn again.
@@ -571,13 +571,15 @@ code from its vref at 27 C, then runs nine reads at 27 C, whose mean trims
 the gain, and three reads each at -40 and 85 C, the pointer rotating as in
 use. In the run of ``make mismatch`` on the tree of commit 6aa7ae2 every
 channel run, the nominal ones included, stopped in its own trim search on a
-fault in the decks' control language. With the decks mended, the run of
-``make mismatch`` on the tree of commit 63397da gave the table below
-(schematic channel with the extracted array and npn pair; worst trimmed error
-over the reads at -40 and 85 C). The trim part of sample 3 was killed by the
-kernel's out-of-memory killer, its nine-read run having grown to 3.2 GB while
-fifteen other simulations ran beside it, so sample 3 has no channel figure;
-the four samples have not run again.
+fault in the decks' control language. With the decks mended, a run on the
+tree of commit 63397da lost the trim part of sample 3 to the kernel's
+out-of-memory killer while fifteen other simulations ran beside it. The run of
+``make mismatch JOBS=6`` on commit 2a3f1f7, with nothing beside it (46.1 min
+wall, exit 0), gave the table below (schematic channel with the extracted
+array and npn pair; worst trimmed error over the reads at -40 and 85 C).
+Samples 1, 2 and 4 gave the same figures in both runs. Each nine-read trim run
+peaked at 3.6 GB, and with ``JOBS=6`` (two samples of each channel bench at a
+time) the machine's memory in use stayed under 14 GB.
 
 .. list-table::
    :header-rows: 1
@@ -600,9 +602,9 @@ the four samples have not run again.
      - 34
    * - 3
      - -0.107 C
-     - killed
-     -
-     -
+     - -0.057 C
+     - -0.144 C
+     - 37
    * - 4
      - +0.056 C
      - +0.097 C
@@ -614,11 +616,10 @@ the four samples have not run again.
      -
      - 33
 
-The channel's spread is larger than the array's alone: the bandgap's drift
-left after the 27 C trim strays by up to 1.33 mV under 30 samples at tt
-(design note "Bandgap trim by a current DAC"),
-and a millivolt of drift is 0.23 C at the ends of the range. Paired reads
-remove it.
+Every sample stays within the 1.0 C of the error row. The channel's spread is
+larger than the array's alone: the bandgap's drift left after the 27 C trim
+strays by up to 1.33 mV under 30 samples at tt (design note "Bandgap trim by a
+current DAC"), and a millivolt of drift is 0.23 C at the ends of the range.
 
 10. Crossings
 =============
@@ -1009,5 +1010,4 @@ specification's 17:1, four samples and 5:1 (design review DR-1, design notes
 "Slope before trim", attempts 1 to 3), the noise estimate misses its stretch
 limit (section 11), the reference read is 0.54 mV off its target at every
 corner (design note "Error of the reference read"), the bandgap's drift under
-mismatch exceeds its budget, and the channel part of ``make mismatch`` ran
-three of its four samples (section 9).
+mismatch exceeds its budget (section 9).
