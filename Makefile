@@ -56,10 +56,11 @@ plots:
 	  --mismatch build/mismatch.log --mismatch-label "$(PLOT_LABEL)"
 
 # array alone under 30 mismatch samples, then the channel under four of them
-# beside its nominal runs
+# beside its nominal runs; at most two samples of each channel bench at a time,
+# since a nine-read trim run peaks at 3.6 GB
 mismatch: build/sequencer_vector.so layout
 	mkdir -p build
-	$(PYTHON) mismatch/mismatch.py -j $$(( $(JOBS) > 3 ? ($(JOBS) - 2) / 2 : 1 )) | tee build/mismatch.log
+	$(PYTHON) mismatch/mismatch.py -j $$(( $(JOBS) > 5 ? 2 : 1 )) | tee build/mismatch.log
 
 # block benches at the crossings of process, supply, temperature and passives
 crossings: build/sequencer_vector.so layout

@@ -579,7 +579,8 @@ wall, exit 0), gave the table below (schematic channel with the extracted
 array and npn pair; worst trimmed error over the reads at -40 and 85 C).
 Samples 1, 2 and 4 gave the same figures in both runs. Each nine-read trim run
 peaked at 3.6 GB, and with ``JOBS=6`` (two samples of each channel bench at a
-time) the machine's memory in use stayed under 14 GB.
+time) the machine's memory in use stayed under 14 GB; ``make mismatch`` now
+runs at most two samples of each channel bench at a time whatever ``JOBS`` is.
 
 .. list-table::
    :header-rows: 1

@@ -122,7 +122,7 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 | `make test` | the project's own tests (pytest), then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make v0` | the npn bench and the bandgap trim bench at typical, on which V0 and C2 are fitted together |
 | `make layout` | the GDS of the array and the npn pair |
-| `make mismatch` | the array alone under 30 mismatch samples, then the channel under four of them |
+| `make mismatch` | the array alone under 30 mismatch samples, then the channel under four of them (46 min and under 14 GB of memory on the 8-core build machine) |
 | `make crossings` | the block benches at seven crossing corners |
 | `make characterisation` | block characterisation outside CI, from the decks in `characterisation/` (see `characterisation/characterisation.mk`) |
 | `make model-parameters` | the model bench at typical, whose parameter package goes into `model/` for the sequencer testbench |
