@@ -17,6 +17,8 @@ Scratch decks made from the wakeup bench's deck at commit 63397da, each one refe
 | ideal 0.600 V | tt | 253.4 uV |
 | ideal 1.200 V, npn13G2 self-heating off | tt | 544.1 uV |
 | ideal 1.200 V, the two 5.3 pF output loads taken off | tt | 438.3 uV |
+| ideal 1.200 V, output loads doubled to 10.6 pF | tt | 562.6 uV |
+| ideal 1.200 V, the amplifier's Miller capacitors doubled to 3.0 pF | tt | 721.6 uV |
 
 The ideal-reference cases replace an analog block by an ideal source, which no bench of the project does; they served only to take the error apart.
 
@@ -25,7 +27,7 @@ The ideal-reference cases replace an analog block by an ideal source, which no b
 - The bandgap does not carry it: an ideal 1.200 V gives the same error within 0.5 uV.
 - It is nearly proportional to Vref: 484.5 uV per volt of Vref and -37 uV at zero, from the 1.2 V and 0.6 V cases at tt. That is an effective COFF/CF about 0.081 % below 0.3.
 - It is the same within 1 % at the three corners, while the amplifier's DC gain moves from 88.2 to 91.2 dB between them (`make characterisation`), so the amplifier's finite gain alone does not set it. Nor does a fixed wire load against the unit capacitors: the caps bench gives CF 4.425 pF at slow_cold and 3.627 pF at fast_hot, so such a ratio would move by a fifth between them. The ratios of the units themselves are exact (caps bench, 0.3 and 5). What is left are ratios between kit MIM capacitors: besides CIN, COFF and CF, the only ones on the signal path are the two output loads of the bench (5.3 pF) and the amplifier's Miller capacitors (1.5 pF).
-- The output loads carry about a fifth of it (106 uV).
+- The output loads carry about a fifth of it (106 uV without them, 18.5 uV more with twice the load), and the amplifier's Miller capacitors move it most: twice their size adds 178 uV. Doubling them also changes the amplifier's dynamics, so this case says where to look, not a design.
 - At slow_cold, tt and fast_hot with the ideal 1.2 V reference the summing nodes stood 19.2, 22 and 27.6 uV apart in the transfers, as the amplifier's gain gives, and the output at the end of transfer 1 was 0.156, 0.21 and 0.30 mV short, but the final outputs were -719.459, -719.456 and -719.453 mV. The steps between them differ by corner and make up the difference, so what is left at the end of the read does not follow the amplifier's gain.
 - Along the read at tt with the ideal 1.2 V reference, the output settled at -719.790 mV by the end of transfer 1 (0.21 mV short of -720.000 mV); the summing nodes then stood 22 uV apart, 90.3 dB below the output. The switch events after it moved the output by -0.135 mV (transfer 1 switches open), +0.085 mV (chopper), +0.07 mV net over transfer 2, +0.225 mV (transfer 2 switches open) and +0.087 mV (chopper), to -719.456 mV at the end.
 
