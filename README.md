@@ -140,8 +140,9 @@ The following times were measured on the 8-core build machine, from `/usr/bin/ti
 | Whole `.ci/run` (pytest, layouts, `signoff run` on array, npn_pair and tempsense), commit 6aa7ae2, `make mismatch` and `make crossings` beside it | 47.2 min | 182.6 min (10,766.7 s user, 189.5 s system) |
 | The same, commit 71aedd9 (since 6aa7ae2: the mismatch decks, one shared reader in the transfer and model benches, documents), nothing beside it | 34.9 min | 218.9 min (13,059.2 s user, 73.3 s system) |
 | The same, commit 13275ef (truncation tolerance 3 in the channel benches, huge pages), nothing beside it | 26.1 min | 149.8 min (8,928.7 s user, 58.4 s system) |
+| The same, commit 5acd524 (since 13275ef: documents, design notes, the pending list and the Makefile's mismatch target), nothing beside it | 22.0 min | 126.8 min (7,565.6 s user, 44.5 s system) |
 
-The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin, and the last run met it by 0.2 min. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
+The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin; the runs of 13275ef and 5acd524 met it, by 0.2 and 23.2 min, and gave the same figure for every row. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
 
 ## 5. Open items
 
