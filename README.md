@@ -133,7 +133,7 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 ## 4. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone with an empty HOME. The last run, of commit 13275ef, had nothing beside it and ended with SIGNOFF PASS on array and npn_pair and SIGNOFF OPEN on tempsense, where 49 of the 51 items of the specification passed and 4 of the 4 planted faults were caught. The two open items are the slope row, pending as out of reach, and the reference read row, pending. The figures of section 2 are from it; the datasheet names the run of each of its own.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone with an empty HOME. The last two runs, of commits 13275ef and 5acd524, had nothing beside them, gave the same figure for every row, and each ended with SIGNOFF PASS on array and npn_pair and SIGNOFF OPEN on tempsense, where 49 of the 51 items of the specification passed and 4 of the 4 planted faults were caught. The two open items are the slope row, pending as out of reach, and the reference read row, pending. The figures of section 2 are from them; the datasheet names the run of each of its own.
 
 | Run | Wall | CPU |
 |---|---|---|
