@@ -96,14 +96,11 @@ XARRAY vdd vss pwr pwr_b iarray gate gate_sense
 * Amplifier with probes
 * ------------------------------------------------------------------------------
 
-* The amplifier cell is built here from its own core and switches, wired as in
-* the cell, with one probe in each output between the output devices and every
-* net that they drive. Each probe then cuts both the differential loop and the
-* common-mode feedback loop, and leaves the Miller loops inside the core.
+* One probe in each output sits between the output devices' pins and every net
+* that they drive. Each probe then cuts both the differential loop and the
+* common-mode feedback loop, and leaves the Miller loops inside the amplifier.
 
-XCORE  vdd vss pwr pwr_b iamp vcm sump sumn drivep driven outp outn chop chop_b amplifier_core
-XAZP   outp sumn az az_b vdd vss amplifier_switch
-XAZN   outn sump az az_b vdd vss amplifier_switch
+XAMP   vdd vss pwr pwr_b iamp vcm sump sumn drivep driven outp outn az az_b chop chop_b amplifier
 
 VPRP   outp  drivep  dc 0 ac 0
 VPRN   outn  driven  dc 0 ac 0
@@ -143,6 +140,12 @@ RDCN   outn  sump  1g noisy=0
 .nodeset v(gate)={vdd-1.23} v(gate_sense)={vdd-1.23}
 .nodeset v(xbias.vp)={vdd-1.28} v(xbias.vn)=0.89 v(xbias.nr)=0.13 v(xbias.kick)=0
 .nodeset v(xbias.tap)={vdd/2} v(xbias.fd)={vdd-1.19} v(xbias.ftail)=0.69
+
+* The amplifier's inner nodes start near tt too. Without them the noise bench's
+* auto-zero point went to NaN in every stepping at tt once the first stage ran
+* on 24 uA.
+.nodeset v(xamp.xcore.firstp)=0.69 v(xamp.xcore.firstn)=0.69 v(xamp.xcore.gatep)=0.69
+.nodeset v(xamp.xcore.gaten)=0.69 v(xamp.xcore.cmx)=0.9 v(xamp.xcore.tail)={vdd-0.64}
 
 * The default 100 DC iterations fall short from this start, and the stepping
 * that follows ends in a transient operating point.

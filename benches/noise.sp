@@ -32,6 +32,11 @@ let vbe_high = vbe_low + 0.075*($temp + 273.15)/300.15
 alterparam vbe_low = $&vbe_low
 alterparam vbe_high = $&vbe_high
 
+* The npn13G2's self-heating is turned off, as in the stability bench: the
+* auto-zero point met its NaN at tt once the amplifier's cell was simulated
+* whole, and the pair heats by about 0.07 K, which bears on no noise term.
+alterparam npn13g2 selft=0
+
 * Each state is reloaded, and below 0 C its operating point comes from a
 * transient from zero alone, as in the stability bench. The reference source
 * is the input that .noise asks for; it needs an AC magnitude after each reset.

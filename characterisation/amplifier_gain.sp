@@ -30,7 +30,7 @@ Vchopb chop_b   0 {vdd}
 * ------------------------------------------------------------------------------
 
 Xbias  vdd_bias 0 pwr pwr_b vdd_bias iamp_sink vcm vcm bias
-Xamp   vdd_amp 0 pwr pwr_b iamp vcm sump sumn outp outn az az_b chop chop_b amplifier
+Xamp   vdd_amp 0 pwr pwr_b iamp vcm sump sumn outp outn outp outn az az_b chop chop_b amplifier
 
 * iamp from the bias block, or cut off from it and fed the design's 10 uA
 Viamp  iamp  iamp_link 0

@@ -27,7 +27,7 @@ Vchopb chop_b 0 {(1-chop_on)*vdd}
 * The auto-zero switches close the unity loop, so the summing nodes carry the
 * input-referred offset that CF would store.
 Xbias  vdd 0 pwr pwr_b vdd iamp vcm vcm bias
-Xamp   vdd 0 pwr pwr_b iamp vcm sump sumn outp outn az az_b chop chop_b amplifier
+Xamp   vdd 0 pwr pwr_b iamp vcm sump sumn outp outn outp outn az az_b chop chop_b amplifier
 
 * ------------------------------------------------------------------------------
 * Run

@@ -71,7 +71,7 @@ Vq2    q2 0 PWL(0 {vbe_high} 3u {vbe_high} 3.002u {vbe_high - 0.04})
 Xbias  vdd 0 pwr pwr_b vdd iamp_sink vcm vcm bias
 Rlink  iamp iamp_sink {ideal_iamp ? 1e15 : 1m}
 Iideal iamp 0 {ideal_iamp*10u}
-Xamp   vdd 0 pwr pwr_b iamp vcm sump sumn outp outn az az_b chop chop_b amplifier
+Xamp   vdd 0 pwr pwr_b iamp vcm sump sumn outp outn outp outn az az_b chop chop_b amplifier
 Xnet   vdd 0 pwr pwr_b q1 q2 sump sumn outp outn vcm vref
 + samp samp_b xa xa_b xb xb_b az az_b int int_b off off_b sc_network
 

@@ -21,8 +21,9 @@ XMP a on_b b vdd sg13_hv_pmos w=2u l=0.5u ng=1        $ balances the n charge in
 * ------------------------------------------------------------------------------
 
 * drivep/driven are the output device drains and sensep/sensen the CMFB inputs.
-* The top cell ties each pair together. They are separate pins only so that the
-* stability bench can break the differential and common-mode loops in one place.
+* They stay apart up to the amplifier's own pins, and the level above ties each
+* pair together. A loop bench can then break the differential and common-mode
+* loops in one place on the drawn amplifier too.
 
 .subckt amplifier_core vdd vss pwr pwr_b iamp vcm inp inn drivep driven sensep sensen chop chop_b
 
@@ -36,11 +37,11 @@ XCIC  inp  gaten1 chop   chop_b vdd vss amplifier_chopper_switch
 XCID  inn  gatep1 chop   chop_b vdd vss amplifier_chopper_switch
 
 * first stage
-XMT   tail   iamp   vdd  vdd sg13_hv_pmos w=6.4u l=2u ng=1    $ 8 uA tail, 0.8 of the diode
-XM1   firstp gatep1 tail vdd sg13_hv_pmos w=20u  l=1u ng=1    $ gm/Id near 12 at 4 uA, gm about 48 uS
-XM2   firstn gaten1 tail vdd sg13_hv_pmos w=20u  l=1u ng=1    $ matched to XM1
-XM3   firstp cmx    vss  vss sg13_hv_nmos w=5u   l=4u ng=1    $ 5 uA load, long for first-stage gain
-XM4   firstn cmx    vss  vss sg13_hv_nmos w=5u   l=4u ng=1    $ matched to XM3
+XMT   tail   iamp   vdd  vdd sg13_hv_pmos w=25.6u l=2u ng=2   $ 32 uA tail, 3.2 times the diode
+XM1   firstp gatep1 tail vdd sg13_hv_pmos w=80u  l=1u ng=4    $ gm/Id near 12 at 16 uA, gm about 190 uS
+XM2   firstn gaten1 tail vdd sg13_hv_pmos w=80u  l=1u ng=4    $ matched to XM1
+XM3   firstp cmx    vss  vss sg13_hv_nmos w=17u  l=4u ng=2    $ 17 uA load, long for first-stage gain
+XM4   firstn cmx    vss  vss sg13_hv_nmos w=17u  l=4u ng=2    $ matched to XM3
 
 * latch guard
 * With the outputs near vdd in auto-zero the input pair is cut off and the loads
@@ -64,8 +65,8 @@ XM7N  driven iamp   vdd  vdd sg13_hv_pmos w=25.6u l=2u ng=2   $ matched to XM7P
 * Miller compensation, after the inter-stage chopper
 XRZP  gatep  millerp vss rppd w=1u l=12u b=0               $ about 3 kOhm, moves the zero into the left half-plane
 XRZN  gaten  millern vss rppd w=1u l=12u b=0               $ matched to XRZP
-XCCP  millerp drivep cap_cmim w=31.6u l=31.6u              $ 1.5 pF, sets 5 MHz with 48 uS
-XCCN  millern driven cap_cmim w=31.6u l=31.6u              $ matched to XCCP
+XCCP  millerp drivep cap_cmim w=63.2u l=63.2u              $ 6 pF, sets the loop noise, 5 MHz with 190 uS
+XCCN  millern driven cap_cmim w=63.2u l=63.2u              $ matched to XCCP
 
 * common-mode feedback
 XMCTA cmsa   iamp   vdd  vdd sg13_hv_pmos w=3.2u l=2u ng=1    $ 4 uA tail of the outp pair
@@ -74,7 +75,7 @@ XMCA2 cmy    vcm    cmsa vdd sg13_hv_pmos w=2u   l=2u ng=1    $ reference side
 XMCTB cmsb   iamp   vdd  vdd sg13_hv_pmos w=3.2u l=2u ng=1    $ 4 uA tail of the outn pair
 XMCB1 cmx    sensen cmsb vdd sg13_hv_pmos w=2u   l=2u ng=1    $ low gm/Id, linear over 0.4 V
 XMCB2 cmy    vcm    cmsb vdd sg13_hv_pmos w=2u   l=2u ng=1    $ reference side
-XMCX  cmx    cmx    vss  vss sg13_hv_nmos w=4u   l=4u ng=1    $ 4 uA diode, 4:5 to XM3 and XM4
+XMCX  cmx    cmx    vss  vss sg13_hv_nmos w=4u   l=4u ng=1    $ 4 uA diode, 4:17 to XM3 and XM4
 XMCY  cmy    cmy    vss  vss sg13_hv_nmos w=4u   l=4u ng=1    $ dummy load, matches XMCX
 
 * power-down
@@ -85,20 +86,15 @@ XPGN  gaten  pwr_b  vss  vss sg13_hv_nmos w=1u   l=0.5u ng=1  $ second stage off
 XPOP  drivep pwr_b  vss  vss sg13_hv_nmos w=1u   l=0.5u ng=1  $ output to vss
 XPON  driven pwr_b  vss  vss sg13_hv_nmos w=1u   l=0.5u ng=1  $ output to vss
 
-* wire loads
-XWFP  firstp vss cparasitic c=20f
-XWFN  firstn vss cparasitic c=20f
-XWOP  drivep vss cparasitic c=50f
-XWON  driven vss cparasitic c=50f
-
 .ends amplifier_core
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 
-.subckt amplifier vdd vss pwr pwr_b iamp vcm sump sumn outp outn az az_b chop chop_b
-XCORE vdd vss pwr pwr_b iamp vcm sump sumn outp outn outp outn chop chop_b amplifier_core
+* drivep/driven must be tied to outp/outn outside the cell.
+.subckt amplifier vdd vss pwr pwr_b iamp vcm sump sumn drivep driven outp outn az az_b chop chop_b
+XCORE vdd vss pwr pwr_b iamp vcm sump sumn drivep driven outp outn chop chop_b amplifier_core
 
 * auto-zero
 XAZP  outp sumn az az_b vdd vss amplifier_switch

@@ -219,6 +219,14 @@ XFIP2 cfp int_b outn vdd sg13_hv_pmos w=4u l=0.45u
 XFIN1 cfn int   outp vss sg13_hv_nmos w=2u l=0.45u
 XFIN2 cfn int_b outp vdd sg13_hv_pmos w=4u l=0.45u
 
+* power-down: output plates to vss
+* Left floating, the output plates kept about 1.1 V through a short enable
+* pulse, and at the restart the auto-zero switch took them to vcm, still near
+* 0 V, which pulled the npn nodes below -0.1 V through CF and the plate
+* couplings. Current limited like the input plates.
+XFDP cfp pwr_b vss vss sg13_hv_nmos w=0.5u l=1u
+XFDN cfn pwr_b vss vss sg13_hv_nmos w=0.5u l=1u
+
 * ------------------------------------------------------------------------------
 * npn nodes
 * ------------------------------------------------------------------------------
@@ -228,23 +236,5 @@ XFIN2 cfn int_b outp vdd sg13_hv_pmos w=4u l=0.45u
 * below the 2 uA low state.
 XTQ1 q1 pwr_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; about 4 mS, node above -50 mV
 XTQ2 q2 pwr_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* bottom plates, about 0.02 fF/um2 to the substrate
-XWQ1  q1   vss cparasitic c=300f
-XWQ2  q2   vss cparasitic c=300f
-XWRP  refp vss cparasitic c=30f
-XWRN  refn vss cparasitic c=30f
-XWFP  cfp  vss cparasitic c=80f
-XWFN  cfn  vss cparasitic c=80f
-
-* summing and plate routes
-XWSP  sump  vss cparasitic c=40f
-XWSN  sumn  vss cparasitic c=40f
-XWCP  cinp  vss cparasitic c=30f
-XWCN  cinn  vss cparasitic c=30f
 
 .ends sc_network

@@ -28,7 +28,7 @@ Xarray vdd vss hv_pwr hv_pwr_b iarray gate gate
 
 Xnpn   q1 q2 vss npn_pair
 
-Xamp   vdd vss hv_pwr hv_pwr_b iamp vcm sump sumn outp outn hv_az hv_az_b hv_chop hv_chop_b amplifier
+Xamp   vdd vss hv_pwr hv_pwr_b iamp vcm sump sumn outp outn outp outn hv_az hv_az_b hv_chop hv_chop_b amplifier
 
 Xsc    vdd vss hv_pwr hv_pwr_b q1 q2 sump sumn outp outn vcm vref
 + hv_samp hv_samp_b hv_xa hv_xa_b hv_xb hv_xb_b hv_az hv_az_b hv_int hv_int_b hv_off hv_off_b sc_network

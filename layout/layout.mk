@@ -7,6 +7,8 @@ SIGNOFF       ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS       += build/gds/npn_pair.gds
 LAYOUTS       += build/gds/array.gds
+LAYOUTS       += build/gds/sc_network.gds
+LAYOUTS       += build/gds/amplifier.gds
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -14,7 +16,8 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout
 
-layout: $(LAYOUTS) build/extracted/npn_pair_active.spice build/extracted/array_active.spice
+layout: $(LAYOUTS) build/extracted/npn_pair_active.spice build/extracted/array_active.spice \
+        build/extracted/sc_network_active.spice build/extracted/amplifier_active.spice
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -zz -r $<
@@ -34,3 +37,15 @@ build/extracted/npn_pair_active.spice: build/gds/npn_pair.gds layout/active_devi
 build/extracted/array_active.spice: build/gds/array.gds layout/active_devices.py
 	$(SIGNOFF) extract signoff/array.toml array
 	python3 layout/active_devices.py build/extracted/array.spice $@ --model sg13_hv_pmos
+
+# The ring and spare dummies of the network, 61 units with both plates on vss,
+# are dropped the same way.
+build/extracted/sc_network_active.spice: build/gds/sc_network.gds layout/active_devices.py
+	$(SIGNOFF) extract signoff/sc_network.toml sc_network
+	python3 layout/active_devices.py build/extracted/sc_network.spice $@ --model cap_cmim --terminals 2
+
+# The amplifier has one dummy, the mirror of the bias diode with every terminal
+# on vdd, and it is dropped the same way.
+build/extracted/amplifier_active.spice: build/gds/amplifier.gds layout/active_devices.py
+	$(SIGNOFF) extract signoff/amplifier.toml amplifier
+	python3 layout/active_devices.py build/extracted/amplifier.spice $@ --model sg13_hv_pmos
