@@ -38,11 +38,17 @@ foreach config 1 2 3
     optran 0 0 0 10n 40u 0
   end
 
+  * Every loop is swept from 1 kHz. Below it the 1 GOhm DC paths and CF
+  * give the hold loop a resonance near 60 Hz with a Q so high that its
+  * phase turned up by 250 deg with the 4.5 pF Miller capacitors, which the
+  * unwrapping then carried to the crossover as a margin one turn too large.
+  * Every loop gain is above 40 dB at 1 kHz.
+
   * differential, voltage injection
   alter vprp acmag=0.5
   alter vprn acmag=0.5
   alter vprn acphase=180
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vd = v(outp) - v(outn)
   let id = (i(vprp) - i(vprn))/2
   set voltage_plot = $curplot
@@ -53,7 +59,7 @@ foreach config 1 2 3
   alter iprp acmag=1
   alter iprn acmag=1
   alter iprn acphase=180
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vd = v(outp) - v(outn)
   let id = (i(vprp) - i(vprn))/2
   let t = -1/(1 - 1/(2*({$voltage_plot}.id*vd - {$voltage_plot}.vd*id) + {$voltage_plot}.vd + id))
@@ -68,7 +74,7 @@ foreach config 1 2 3
   alter vprp acmag=1
   alter vprn acmag=1
   alter vprn acphase=0
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vc = (v(outp) + v(outn))/2
   let ic = i(vprp) + i(vprn)
   set voltage_plot = $curplot
@@ -78,7 +84,7 @@ foreach config 1 2 3
   alter vprn acmag=0
   alter iprp acmag=0.5
   alter iprn acmag=0.5
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vc = (v(outp) + v(outn))/2
   let ic = i(vprp) + i(vprn)
   let t = -1/(1 - 1/(2*({$voltage_plot}.ic*vc - {$voltage_plot}.vc*ic) + {$voltage_plot}.vc + ic))
@@ -90,7 +96,7 @@ foreach config 1 2 3
 
   * vcm follower, voltage injection
   alter vprf acmag=1
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vf = v(vcm_sense)
   let jf = i(vprf)
   set voltage_plot = $curplot
@@ -98,7 +104,7 @@ foreach config 1 2 3
   * vcm follower, current injection
   alter vprf acmag=0
   alter iprf acmag=1
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vf = v(vcm_sense)
   let jf = i(vprf)
   let t = -1/(1 - 1/(2*({$voltage_plot}.jf*vf - {$voltage_plot}.vf*jf) + {$voltage_plot}.vf + jf))
@@ -109,7 +115,7 @@ foreach config 1 2 3
 
   * gate-line buffer, voltage injection
   alter vprg acmag=1
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vg = v(gate_sense)
   let jg = i(vprg)
   set voltage_plot = $curplot
@@ -117,7 +123,7 @@ foreach config 1 2 3
   * gate-line buffer, current injection
   alter vprg acmag=0
   alter iprg acmag=1
-  ac dec 20 10 1g
+  ac dec 20 1k 1g
   let vg = v(gate_sense)
   let jg = i(vprg)
   let t = -1/(1 - 1/(2*({$voltage_plot}.jg*vg - {$voltage_plot}.vg*jg) + {$voltage_plot}.vg + jg))

@@ -65,8 +65,8 @@ XM7N  driven iamp   vdd  vdd sg13_hv_pmos w=25.6u l=2u ng=2   $ matched to XM7P
 * Miller compensation, after the inter-stage chopper
 XRZP  gatep  millerp vss rppd w=1u l=12u b=0               $ about 3 kOhm, moves the zero into the left half-plane
 XRZN  gaten  millern vss rppd w=1u l=12u b=0               $ matched to XRZP
-XCCP  millerp drivep cap_cmim w=63.2u l=63.2u              $ 6 pF, sets the loop noise, 5 MHz with 190 uS
-XCCN  millern driven cap_cmim w=63.2u l=63.2u              $ matched to XCCP
+XCCP  millerp drivep cap_cmim w=54.8u l=54.8u              $ 4.5 pF, sets the loop noise, 6.7 MHz with 190 uS
+XCCN  millern driven cap_cmim w=54.8u l=54.8u              $ matched to XCCP
 
 * common-mode feedback
 XMCTA cmsa   iamp   vdd  vdd sg13_hv_pmos w=3.2u l=2u ng=1    $ 4 uA tail of the outp pair

@@ -472,26 +472,27 @@ specification's 2 % window (section 16).
 8. Layout
 =========
 
-The current array and the npn pair are drawn by one KLayout script each
-(``layout/array.py``, ``layout/npn_pair.py``, ``make layout``) from the kit's
-pmosHV, nmosHV and rppd PCells and the npn13G2 cell of sg13g2_pr.gds, into
-``build/gds/``. Each has a configuration of kind analog with one row on the
-block alone, and each passes DRC, LVS and its row at the three corners
-(``signoff run signoff/array.toml``, ``signoff run signoff/npn_pair.toml``).
-The bandgap and every other block are simulated from their schematics with
-estimated wire loads. The table gives the figures of the ``signoff run`` of
-each drawn block in the CI run of commit 6aa7ae2.
+The current array, the npn pair, the capacitor network and the amplifier are
+drawn by one KLayout script each (``layout/array.py``, ``layout/npn_pair.py``,
+``layout/sc_network.py``, ``layout/amplifier.py``, ``make layout``) from the
+kit's pmosHV, nmosHV, rppd and cmim PCells and the npn13G2 cell of
+sg13g2_pr.gds, into ``build/gds/``. Each has a configuration of kind analog
+with its own rows on the block alone, and each passes DRC, LVS and its rows at
+the three corners (``signoff run signoff/NAME.toml``). The bandgap, the bias
+block, the level shifters and the supply detector are simulated from their
+schematics. The table gives the figures of the ``signoff run`` of each drawn
+block in the CI run of commit b864011 (extracted layouts).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 12 10 16 32
+   :widths: 12 16 12 8 14 38
 
    * - Block
      - Size
      - Area
      - DRC
      - LVS
-     - Block row, worst at corner
+     - Block rows, worst at corner
    * - array
      - 296.4 x 179.2 um
      - 53,129 um2
@@ -504,16 +505,70 @@ each drawn block in the CI run of commit 6aa7ae2.
      - 1,363 um2
      - 0 errors
      - match, 8 devices
-     - 17:1 dVbe over (kT/q) ln 17, 1.00 to 1.05: 1.035 at fast_hot (1.027
-       at tt, 1.017 at slow_cold)
+     - 17:1 dVbe over (kT/q) ln 17, 1.00 to 1.05: 1.035 at fast_hot (1.017
+       at slow_cold)
+   * - sc_network
+     - 242.0 x 374.0 um
+     - 90,519 um2
+     - 0 errors
+     - match, 172 devices
+     - CIN/CF within 4.995 to 5.005: 4.9995 to 4.9996; COFF/CF within
+       0.2997 to 0.3003: 0.30002 to 0.30003
+   * - amplifier
+     - 120.2 x 141.5 um
+     - 17,012 um2
+     - 0 errors
+     - match, 50 devices
+     - open-loop DC gain, ideal 10 uA bias, at least 80 dB: 90.6 dB at
+       fast_hot (92.7 dB at slow_cold)
 
-Each configuration also plants one fault. In the array, a layout script whose
-power-down switch of the cascode line takes its gate from pwr_b instead of
-pwr must fail LVS, and it does. The channel simulates the extracted array
-less its 23 shorted dummy units (design note "CPU time of a channel read")
-and the extracted npn pair less its 16 shorted dummies (design note
-"Operating point of the loop benches"). The dummies carry no current, and LVS
-drops them in any case.
+The channel as a whole is not drawn, so its area is known only in part. The
+table below adds the drawn blocks and the sequencer's die from the flow
+(section 14). The other blocks, about 570 transistors (480 of them in the 32
+level shifters) with the bandgap's npn13G2, rppd string and decoupling
+capacitor, come on top, so the total is a lower bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Area
+     - Source
+   * - array
+     - 53,129 um2
+     - layout
+   * - npn_pair
+     - 1,363 um2
+     - layout
+   * - sc_network
+     - 90,519 um2
+     - layout
+   * - amplifier
+     - 17,012 um2
+     - layout
+   * - sequencer
+     - 22,500 um2
+     - flow die, 150 by 150 um
+   * - Channel, drawn part and sequencer
+     - 184,523 um2
+     - lower bound
+
+Each configuration but the npn pair's plants one fault. In the array, a
+layout script whose power-down switch of the cascode line takes its gate from
+pwr_b instead of pwr must fail LVS, and it does. In the network, one CIN unit
+of the capacitor plan typed as a CF unit (49 and 11 units on the p side) must
+fail LVS, and it does. The channel's two capacitor faults (a CF unit pasted
+twice, a COFF unit of the n side wired as a p unit) are now made in the
+schematic and the capacitor plan alike, so LVS matches and the model and
+capacitor benches must catch them on the extracted network.
+
+The channel simulates the extracted array less its 23 shorted dummy units
+(design note "CPU time of a channel read"), the extracted npn pair less its
+16 shorted dummies (design note "Operating point of the loop benches"), the
+extracted network less its 61 dummy units with both plates on vss, and the
+extracted amplifier less its one shorted dummy. The dummies carry no current,
+and LVS drops them in any case.
 
 The array places its 18 units and the reference in a 4 by 5 grid inside a
 ring of dummy units. Units 2j and 2j+1 sit point-symmetric about the centre,
@@ -522,9 +577,36 @@ centroid. The gate line is fed at the centre of every row, and the steering
 switches sit below the ring. The npn pair interleaves its eight devices as
 1212 over 2121 inside a ring of 16 dummies with all terminals on vss.
 
+The network places its 126 units of 0.4 pF in a 9 by 15 grid of 20 um pitch
+inside a ring of dummy units. CIN and CF units sit in point-symmetric pairs,
+and the three COFF units of each side sit at (2, 0), (-1, 1) and (-1, -1)
+about the centre slot and its mirror, so all six groups share one centroid.
+Most CF units sit next to the ring, because each unit couples about 0.1 fF
+into the top plates of its neighbours and CF in the middle of the grid gave a
+CIN/CF 0.05 % low. Top plates are reached from TopMetal2 stripes over each
+row and bottom plates from Metal4 stripes under it. The switches stand in one
+row below the grid, the n side the mirror of the p side, and the vcm bus runs
+between the off lines and the summing-node buses, so that each summing node
+couples to both polarities of every control line alike (design note "Error
+of the reference read").
+
+The amplifier's input pair is drawn as ABBA with two fingers a unit, with
+well ties between the units, and its loads as ABBA too. Every other pair
+(tail halves, second stage, CMFB pairs and diodes, choppers, auto-zero
+switches, Miller resistors and 4.5 pF capacitors) is mirrored about the
+vertical axis, with mirrored routing. drivep and outp (and driven and outn)
+are separate pins side by side on the cell's edge, joined at the level
+above, so that the loop benches break the loops at the drawn amplifier's
+pins. Each summing node couples less than 1.2 fF to any other net in the
+amplifier, and chop and chop_b couple to it within 0.05 fF of each other.
+
 .. image:: array_layout.png
 
 .. image:: npn_pair_layout.png
+
+.. image:: sc_network_layout.png
+
+.. image:: amplifier_layout.png
 
 9. Mismatch
 ===========
@@ -731,9 +813,14 @@ the table below gives the rest (noise bench, extracted).
      - 831 uV rms
 
 Before the bandgap the estimate was 0.081, 0.068 and 0.092 C rms at tt,
-slow_cold and fast_hot (CI run of commit 1646aff), with the amplifier's own
-noise in transfer as the largest term, so the stretch limit of 0.05 C stays
-unmet with Vref's noise added. Because one reference read
+slow_cold and fast_hot (CI run of commit 1646aff), and with it 0.087, 0.074
+and 0.098 C (CI run of commit 13275ef), with the amplifier's own noise in
+transfer as the largest term. The amplifier was then reworked for noise in
+three recorded attempts (design note "Amplifier noise, attempts 1 to 3"): its
+first stage runs on 32 uA with 6 pF Miller capacitors, and its output noise
+in a transfer fell by about half. The npn-node noise sampled onto CIN and
+Vref's noise alone give 0.049 C at tt, so the stretch limit of 0.05 C stays
+unmet without a larger CIN and a quieter Vref. Because one reference read
 carries about as much noise as a temperature read, every decision on R is
 taken on a mean of reads (section 5).
 
@@ -1009,6 +1096,8 @@ built stand in ``signoff/pending``, which ``make test`` prints with the best
 figure and the reason of each. The slope row is out of reach within the
 specification's 17:1, four samples and 5:1 (design review DR-1, design notes
 "Slope before trim", attempts 1 to 3), the noise estimate misses its stretch
-limit (section 11), the reference read is 0.54 mV off its target at every
-corner (design note "Error of the reference read"), the bandgap's drift under
-mismatch exceeds its budget (section 9).
+limit after three recorded attempts at the amplifier (section 11, design
+note "Amplifier noise, attempts 1 to 3"), the reference read is about 1.1 mV
+off its target with the network and amplifier drawn (design note "Error of
+the reference read"), and the bandgap's drift under mismatch exceeds its
+budget (section 9).

@@ -86,7 +86,7 @@ SIZES = {
     "switch_p":  ("pmosHV",  8.0, 0.5, 1),
 }
 RESISTOR  = {"w": "1u", "l": "12u", "b": "0"}
-CAPACITOR = {"w": "63.2u", "l": "63.2u"}
+CAPACITOR = {"w": "54.8u", "l": "54.8u"}
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -215,7 +215,7 @@ PLATE_MARGIN   = 0.6   # Metal5 plate beyond the MIM
 RESISTOR_LEFT  = 47.0  # body from here out, gate end outermost
 RESISTOR_ABOVE = 2.5   # body bottom above the well
 CAP_ABOVE      = 3.0   # plate bottom above the resistor body
-DRIVE_DROP     = 62.0  # bottom plate down to the drain track
+DRIVE_DROP     = 53.6  # bottom plate down to the drain track
 RESISTOR_PAD   = (-0.28, -0.5)   # pad centre from the R270 origin
 
 

@@ -6,7 +6,7 @@ The datasheet is `doc/datasheet.rst`. The project needs `signoff`, the sign-off 
 
 ## 1. Block diagram
 
-The channel is built from eight leaf blocks, one SPICE file each under `circuits/`, with the channel top `tempsense_core` and the co-simulation wrapper around them. The current array and the npn pair are drawn (`layout/`), and every channel figure is simulated with their extracted netlists. The bandgap drives the COFF reference switches of the sc_network directly, so vref is internal and no longer a port.
+The channel is built from eight leaf blocks, one SPICE file each under `circuits/`, with the channel top `tempsense_core` and the co-simulation wrapper around them. The current array, the npn pair, the capacitor network and the amplifier are drawn (`layout/`), and every channel figure is simulated with their extracted netlists. The bandgap drives the COFF reference switches of the sc_network directly, so vref is internal and no longer a port.
 
 ```
  vdd_logic                vdd (3.0 to 3.6 V)
@@ -50,28 +50,28 @@ The channel is built from eight leaf blocks, one SPICE file each under `circuits
 
 ## 2. Results
 
-The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array and npn pair as extracted from their layouts, every other block from its schematic (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 4, which also leaves its table in `build/signoff/tempsense/spec/table.md`.
+The tables below give every row of the specification, and the rows that the project holds of its own, with the figure at each corner and the bench that made it. Every channel figure comes from transistors: the drawn array, npn pair, capacitor network and amplifier as extracted from their layouts, and the bias block, bandgap, level shifters and supply detector from their schematics (signoff labels such a figure "schematic", since not every block is drawn). The figures are those of the `signoff run` that `make test` made in the CI run of section 4, which also leaves its table in `build/signoff/tempsense/spec/table.md`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.087 C | 0.018 C | 0.124 C | transfer |
+| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.084 C | 0.014 C | 0.121 C | transfer |
 | Error after 27 C trim, stretch | within 0.5 C | as above | | | transfer, met |
-| Slope before trim | 4.785 to 4.981 mV/K | 5.249 mV/K | 5.245 mV/K | 5.251 mV/K | transfer, unmet (DR-1, out of reach) |
-| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -13.0 to +14.9 uV | | | offset, 30 mismatch samples |
+| Slope before trim | 4.785 to 4.981 mV/K | 5.248 mV/K | 5.244 mV/K | 5.249 mV/K | transfer, unmet (DR-1, out of reach) |
+| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -7.8 to +20.4 uV | | | offset, 30 mismatch samples |
 | Wake-up to output settled within 0.25 C | 40 us | 30.15 us | 30.15 us | 30.15 us | wakeup |
-| Active current from vdd | 350 uA | 258.8 uA | | | wakeup |
-| Power-down current from vdd | 1 uA | | | 0.131 uA (3.0 V), 0.193 uA (3.6 V) | powerdown |
+| Active current from vdd | 350 uA | 284.9 uA | | | wakeup |
+| Power-down current from vdd | 1 uA | | | 0.130 uA (3.0 V), 0.192 uA (3.6 V) | powerdown |
 | Power-down current from vdd_logic, reported | | | | 0.366 uA | powerdown |
-| Largest npn junction voltage, channel | 1.5 V | 0.748 V | 0.823 V | 0.681 V | wakeup |
-| Phase margin, auto-zero | 55 deg | 66.9 | 66.8 | 66.5 | stability |
-| Phase margin, transfer | 55 deg | 114.1 | 112.5 | 114.0 | stability |
-| Phase margin, common-mode loop | 50 deg | 74.6 | 74.8 | 74.3 | stability |
+| Largest npn junction voltage, channel | 1.5 V | 0.741 V | 0.818 V | 0.672 V | wakeup |
+| Phase margin, auto-zero | 55 deg | 74.0 | 74.4 | 73.2 | stability |
+| Phase margin, transfer | 55 deg | 114.5 | 113.0 | 114.0 | stability |
+| Phase margin, common-mode loop | 50 deg | 73.0 | 75.4 | 72.1 | stability |
 | Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup |
-| Noise per conversion, estimate from .noise, across both sides and with vref | 0.05 C rms | 0.087 C | 0.074 C | 0.098 C | noise, unmet (stretch) |
+| Noise per conversion, estimate from .noise, across both sides and with vref | 0.05 C rms | 0.070 C | 0.059 C | 0.079 C | noise, unmet (stretch) |
 | Sequencer testbench failures, alone and around the model | 0 | 0 | | | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
-| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | 0.041 C | 0.058 C | 0.053 C | transfer (model and transistors) |
-| Model error after 27 C trim, 1 C steps | 1.0 C | 0.126 C | 0.076 C | 0.172 C | model (model) |
+| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | 0.050 C | 0.065 C | 0.063 C | transfer (model and transistors) |
+| Model error after 27 C trim, 1 C steps | 1.0 C | 0.130 C | 0.079 C | 0.177 C | model (model) |
 | Sequencer slack, slow and fast Liberty corners, 5 % derate | 0 ns | 0.557 ns, 0.192 ns | | | flow (routed) |
 | Sequencer routing and antenna violations | 0 | 0, 0 | | | flow (routed) |
 
@@ -80,22 +80,22 @@ The rows below are held by `signoff/tempsense.toml` as the project's own, from t
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Array side current within 0.1 % after enable (R2-1) | 11 us | 5.86 us | 6.74 us | 5.16 us | startup |
-| Phase margin in hold with the ADC load (R2-2) | 55 deg | 80.5 | 80.7 | 80.0 | stability |
-| Phase margin, vcm follower | 55 deg | 75.1 | 76.5 | 73.5 | stability |
+| Phase margin in hold with the ADC load (R2-2) | 55 deg | 86.5 | 87.6 | 85.5 | stability |
+| Phase margin, vcm follower | 55 deg | 75.3 | 76.7 | 73.7 | stability |
 | Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability |
-| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.022 nA | 0.093 nA | 0.0034 nA | wakeup |
-| Output at valid against its settled value (DR-8) | 0.25 C | 1.5e-5 C | 4.5e-6 C | 2.6e-6 C | wakeup |
-| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 0.546 mV | 0.544 mV | 0.546 mV | wakeup, second read, unmet |
-| Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -0.039 V | -0.031 V | -0.048 V | wakeup |
-| CIN/CF, both sides (R3-1) | 5 within 0.1 % | 5.000 | 5.000 | 5.000 | caps |
-| COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.3000 | 0.3000 | 0.3000 | caps |
+| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.062 nA | 0.160 nA | 0.016 nA | wakeup |
+| Output at valid against its settled value (DR-8) | 0.25 C | 8.6e-6 C | 2.3e-5 C | 3.0e-5 C | wakeup |
+| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 1.082 mV | 0.896 mV | 1.294 mV | wakeup, second read, unmet |
+| Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -0.049 V | -0.038 V | -0.059 V | wakeup |
+| CIN/CF, both sides (R3-1) | 5 within 0.1 % | 4.9996 | 4.9996 | 4.9995 | caps |
+| COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.30003 | 0.30003 | 0.30003 | caps |
 | Detector trip (R3-3) | 0.3 to 0.9 V | 0.598 V | 0.688 V | 0.503 V | supply_detector |
 | Detector current (R3-3) | 0.4 uA | 0.151 uA | 0.141 uA | 0.163 uA | supply_detector |
 | Dip to 0.3 V to shifters forced (R3-11) | 500 ns | 134 ns | 115 ns | 154 ns | supply_detector |
 | vdd current, vdd_logic absent (R3-3) | 1 uA | | | 0.033 uA | supply |
 | vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | 0.552 uA | supply |
 | valid low until a new read after a dip (R3-11) | 29 us | | | 30.05 us | supply |
-| Reads restarted after dips agree (R3-11) | 0.25 C | | | 4.0e-6 C | supply |
+| Reads restarted after dips agree (R3-11) | 0.25 C | | | 7.9e-6 C | supply |
 | ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.0054 C | | adc_load |
 | Hold output after two acquisitions | 0.05 C | | 7.3e-5 C | | adc_load |
 | Steering order through the d_cosim instance | 0 | 0 | 0 | 0 | cosim |
@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 | `make` | builds the sequencer library and the layouts, then runs the transfer bench at the typical corner: the trim code from the bandgap alone at 27 C, the three channel reads at -40, 27 and 85 C side by side with that code, and the model at the same temperatures. It shows which read is running and prints the temperatures read by transistors and model |
 | `make test` | the project's own tests (pytest), then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make v0` | the npn bench and the bandgap trim bench at typical, on which V0 and C2 are fitted together |
-| `make layout` | the GDS of the array and the npn pair |
+| `make layout` | the GDS of the array, the npn pair, the capacitor network and the amplifier, and their extracted netlists |
 | `make mismatch` | the array alone under 30 mismatch samples, then the channel under four of them (46 min and under 14 GB of memory on the 8-core build machine) |
 | `make crossings` | the block benches at seven crossing corners |
 | `make characterisation` | block characterisation outside CI, from the decks in `characterisation/` (see `characterisation/characterisation.mk`) |

@@ -16,12 +16,14 @@ Each attempt was run with the noise and stability benches at tt, slow_cold and f
 | 2 | 32 uA tail, pair 80u/1u, loads 17u/4u | 6 pF | 0.0713 C | 0.0598 C | 0.0802 C |
 | 3 | as 1, loads 6.5u/8u (CMFB diodes 2u/8u) | 4.5 pF | 0.0718 C | 0.0602 C | 0.0807 C |
 
-Attempt 2 is kept. It adds 24 uA to the active current. Its margins at tt, slow_cold and fast_hot are 76.1, 76.4 and 75.5 deg in auto-zero, 118.2, 107.5 and 117.9 deg in transfer, 91.0, 92.0 and 90.2 deg in hold and 73.9, 74.6 and 73.1 deg in the CMFB loop. Its terms at tt are 166 uV in transfer, 114 uV in hold and 68 uV in auto-zero, against 238, 141 and 98 uV before.
+Attempt 2 went into the channel first. In the CI run of its commit (b864011) the ADC acquisition row failed at slow_cold with 0.265 C against 0.05 C (adc_load bench), where the old amplifier gave 0.0054 C. The first acquisition charges both 2 pF sampling capacitors from vss, and with 6 pF of Miller capacitance the output swung by up to 0.3 V differentially and had not settled within the 0.5 us. A scratch run of the same bench with attempt 1 gave 0.032 C.
+
+The amplifier that is kept has attempt 2's first stage (32 uA, pair 80u/1u, loads 17u/4u) with 4.5 pF Miller capacitors, so the unity-gain frequency rises by a third. With the drawn network and amplifier its ADC acquisition error at slow_cold is 0.012 C, its noise estimate 0.0738, 0.0617 and 0.0831 C at tt, slow_cold and fast_hot, and its margins at tt 68.7 deg in auto-zero, 110.2 deg in transfer, 81.1 deg in hold and 68.8 deg in the CMFB loop (scratch runs before the CI run). It adds 24 uA to the active current. With it the stability bench first read 441 deg in hold: below 1 kHz the bench's 1 GOhm DC paths and CF give the hold loop a sharp resonance near 60 Hz, whose phase now turned up instead of down, and the unwrapping carried the extra turn to the crossover. The bench now sweeps every loop from 1 kHz, where each loop gain is above 40 dB, and every other margin read the same as before.
 
 The first version of attempt 1, with loads of ng = 1, found no auto-zero point in either loop bench. Every node went to NaN in the first Newton iteration, through every stepping. The same loads as two fingers converged, and the loop benches now also start the amplifier's inner nodes near their tt values.
 
 ## 3. Result
 
-The terms that the amplifier does not set are the npn-node noise sampled onto CIN (27.8 uV across both sides, five times that at the output in each of two transfers) and the bandgap's vref (140 uV, 1.2 times that at the output). At tt they alone give 258 uV, 0.049 C, so the row leaves the amplifier's three terms about 40 uV rms between them, against about 250 uV now. The transfer term also carries the npn-node noise through CIN, which is why it fell by only a third while the amplifier's share fell by about half.
+The terms that the amplifier does not set are the npn-node noise sampled onto CIN (27.8 uV across both sides, five times that at the output in each of two transfers) and the bandgap's vref (140 uV, 1.2 times that at the output). At tt they alone give 258 uV, 0.049 C, so the row leaves the amplifier's three terms about 40 uV rms between them, against about 250 uV with attempt 2. The transfer term also carries the npn-node noise through CIN, which is why it fell by only a third while the amplifier's share fell by about half.
 
-The row is out of reach by reworking the amplifier. Meeting it would need a larger CIN and CF (the same ratios, more area and a slower front end) and a filtered or quieter vref. It stays printed as unmet with its best figure, attempt 2.
+The row is out of reach by reworking the amplifier. Meeting it would need a larger CIN and CF (the same ratios, more area and a slower front end) and a filtered or quieter vref. It stays printed as unmet. The best figure of the three attempts is attempt 2's, and the design kept trades a little of it for the ADC acquisition row.

@@ -31,6 +31,23 @@ The ideal-reference cases replace an analog block by an ideal source, which no b
 - At slow_cold, tt and fast_hot with the ideal 1.2 V reference the summing nodes stood 19.2, 22 and 27.6 uV apart in the transfers, as the amplifier's gain gives, and the output at the end of transfer 1 was 0.156, 0.21 and 0.30 mV short, but the final outputs were -719.459, -719.456 and -719.453 mV. The steps between them differ by corner and make up the difference, so what is left at the end of the read does not follow the amplifier's gain.
 - Along the read at tt with the ideal 1.2 V reference, the output settled at -719.790 mV by the end of transfer 1 (0.21 mV short of -720.000 mV); the summing nodes then stood 22 uV apart, 90.3 dB below the output. The switch events after it moved the output by -0.135 mV (transfer 1 switches open), +0.085 mV (chopper), +0.07 mV net over transfer 2, +0.225 mV (transfer 2 switches open) and +0.087 mV (chopper), to -719.456 mV at the end.
 
-## 4. Status
+## 4. With the drawn network and amplifier
 
-Not fixed. The runs point to the amplifier and to the charge that the transfer switches and the chopper leave on the summing nodes and outputs when they open or toggle, which the amplifier rework and the drawn capacitor network and amplifier will change; they were not taken further apart. The error is the same at every corner, and a production trim that aims R at -0.720 V sets Vref about 0.9 mV high for it, 0.05 C at -40 C at the sensitivity that the datasheet gives for a constant Vref error. The row stays in the pending list with this reason.
+The wakeup bench at tt was run with each of the two new layouts in turn (`signoff sim signoff/tempsense.toml wakeup --corner tt` on scratch copies of the tree, the amplifier reworked for noise unless the table says otherwise). The table gives the error of the second read.
+
+| Network | Amplifier | Error |
+|---|---|---|
+| schematic, no wire loads | schematic | 563 uV |
+| extracted, first bus order | schematic, before the noise rework | 5,853 uV |
+| extracted, first bus order | schematic | 5,852 uV |
+| extracted, off lines apart from the summing nodes | extracted | 1,071 uV |
+| as above, with the output-plate pull-downs | schematic | 533 uV |
+| as above, with the output-plate pull-downs | extracted | 1,082 uV |
+
+In the first drawing of the network the Metal2 bus of sump ran beside that of off_b on the p side, and sumn beside off on the n side, 3.4 fF each. In a reference read off falls once, in transfer 1, and is not switched back, so the two summing nodes took opposite charges of about 11 fC, 5.5 mV at the output. In a temperature read off switches back in transfer 2 and the two charges cancel. The network now has the vcm bus between the off lines and the summing nodes, and each summing node couples to the control lines of both polarities alike.
+
+The drawn amplifier adds about 0.55 mV to the schematic one. Its summing-node couplings are balanced within 0.05 fF between chop and chop_b and between the two sides, so the excess was not traced to one coupling.
+
+## 5. Status
+
+Not fixed. The runs point to the amplifier and to the charge that the transfer switches and the chopper leave on the summing nodes and outputs when they open or toggle; they were not taken further apart. With both blocks drawn the error is about 1.08 mV at tt, and a production trim that aims R at -0.720 V sets Vref about 1.8 mV high for it, 0.09 C at -40 C at the sensitivity that the datasheet gives for a constant Vref error. The row stays in the pending list with this reason.
