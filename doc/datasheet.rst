@@ -623,6 +623,11 @@ gives the spread of the worst error of each sample, from the extracted array
 gave the same figures as the run on commit 32e3808). These runs read through
 the constants fitted on the npn alone, before the bandgap (section 7).
 
+``make mismatch`` has not been run since the capacitor network and the
+amplifier were drawn and the amplifier reworked (commit a8f9487). Its channel
+samples below were read with the schematic network and the earlier
+amplifier. The array-alone figures do not depend on either.
+
 .. list-table::
    :header-rows: 1
    :widths: 25 25 25 25
@@ -715,7 +720,10 @@ passives at -40 C, fast transistors with slow passives at 85 C, sf at -40 C
 and fs at 85 C. The table gives the range over the seven corners, from the
 run of ``make crossings`` on the tree of the CI run (commit 6aa7ae2), with
 the drawn array and npn pair extracted and every other block from its
-schematic. Every row was met at every crossing.
+schematic. Every row was met at every crossing. It has not been run again
+since the capacitor network and the amplifier were drawn and the amplifier
+reworked (commit a8f9487), so the stability, startup and caps rows of this
+table are not yet those of the drawn blocks.
 
 .. list-table::
    :header-rows: 1
