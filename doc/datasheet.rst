@@ -481,7 +481,7 @@ with its own rows on the block alone, and each passes DRC, LVS and its rows at
 the three corners (``signoff run signoff/NAME.toml``). The bandgap, the bias
 block, the level shifters and the supply detector are simulated from their
 schematics. The table gives the figures of the ``signoff run`` of each drawn
-block in the CI run of commit b864011 (extracted layouts).
+block in the CI run of commit a8f9487 (extracted layouts).
 
 .. list-table::
    :header-rows: 1
@@ -793,7 +793,7 @@ not chopped and reaches every transfer of a read alike. It is counted whole
 in every transfer, the larger of the two ways it can add, through 4 COFF/CF =
 1.2 in a temperature read and 2 COFF/CF = 0.6 in a reference read. The
 estimate per temperature read is the noise row of the README's results, and
-the table below gives the rest (noise bench, extracted).
+the table below gives the rest (noise bench, CI run of commit a8f9487, with the drawn array, npn pair, network and amplifier extracted).
 
 .. list-table::
    :header-rows: 1
@@ -804,21 +804,21 @@ the table below gives the rest (noise bench, extracted).
      - slow_cold
      - fast_hot
    * - Vref noise, 10 Hz to 10 GHz
-     - 139.7 uV rms
-     - 121.8 uV rms
+     - 139.6 uV rms
+     - 125.0 uV rms
      - 164.8 uV rms
    * - Vref's part of the temperature read noise
      - 0.032 C rms
      - 0.029 C rms
      - 0.037 C rms
    * - One reference read, at the output
-     - 433 uV rms
-     - 357 uV rms
-     - 499 uV rms
+     - 358 uV rms
+     - 286 uV rms
+     - 414 uV rms
    * - One reference read, referred to Vref
-     - 722 uV rms
-     - 595 uV rms
-     - 831 uV rms
+     - 597 uV rms
+     - 477 uV rms
+     - 689 uV rms
 
 Before the bandgap the estimate was 0.081, 0.068 and 0.092 C rms at tt,
 slow_cold and fast_hot (CI run of commit 1646aff), and with it 0.087, 0.074

@@ -54,23 +54,23 @@ The tables below give every row of the specification, and the rows that the proj
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.084 C | 0.014 C | 0.121 C | transfer |
+| Error after 27 C trim (function_tt, error_trimmed) | within 1.0 C | 0.087 C | 0.028 C | 0.123 C | transfer |
 | Error after 27 C trim, stretch | within 0.5 C | as above | | | transfer, met |
-| Slope before trim | 4.785 to 4.981 mV/K | 5.248 mV/K | 5.244 mV/K | 5.249 mV/K | transfer, unmet (DR-1, out of reach) |
-| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -7.8 to +20.4 uV | | | offset, 30 mismatch samples |
+| Slope before trim | 4.785 to 4.981 mV/K | 5.248 mV/K | 5.245 mV/K | 5.250 mV/K | transfer, unmet (DR-1, out of reach) |
+| Residual offset, referred to one dVbe | mean + 3 sigma within 50 uV | -7.5 to +21.1 uV | | | offset, 30 mismatch samples |
 | Wake-up to output settled within 0.25 C | 40 us | 30.15 us | 30.15 us | 30.15 us | wakeup |
 | Active current from vdd | 350 uA | 284.9 uA | | | wakeup |
 | Power-down current from vdd | 1 uA | | | 0.130 uA (3.0 V), 0.192 uA (3.6 V) | powerdown |
 | Power-down current from vdd_logic, reported | | | | 0.366 uA | powerdown |
 | Largest npn junction voltage, channel | 1.5 V | 0.741 V | 0.818 V | 0.672 V | wakeup |
-| Phase margin, auto-zero | 55 deg | 74.0 | 74.4 | 73.2 | stability |
-| Phase margin, transfer | 55 deg | 114.5 | 113.0 | 114.0 | stability |
-| Phase margin, common-mode loop | 50 deg | 73.0 | 75.4 | 72.1 | stability |
+| Phase margin, auto-zero | 55 deg | 68.7 | 69.3 | 67.8 | stability |
+| Phase margin, transfer | 55 deg | 110.2 | 110.6 | 109.6 | stability |
+| Phase margin, common-mode loop | 50 deg | 68.8 | 69.6 | 67.6 | stability |
 | Bias start-up to 90 % current | 10 us | 0.30 us | 0.36 us | 0.28 us | startup |
-| Noise per conversion, estimate from .noise, across both sides and with vref | 0.05 C rms | 0.070 C | 0.059 C | 0.079 C | noise, unmet (stretch) |
+| Noise per conversion, estimate from .noise, across both sides and with vref | 0.05 C rms | 0.074 C | 0.062 C | 0.083 C | noise, unmet (stretch) |
 | Sequencer testbench failures, alone and around the model | 0 | 0 | | | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | | | logic (Icarus) |
-| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | 0.050 C | 0.065 C | 0.063 C | transfer (model and transistors) |
+| Model against transistors at -40, 27 and 85 C, each after its own 27 C trim | 0.2 C | 0.048 C | 0.052 C | 0.062 C | transfer (model and transistors) |
 | Model error after 27 C trim, 1 C steps | 1.0 C | 0.130 C | 0.079 C | 0.177 C | model (model) |
 | Sequencer slack, slow and fast Liberty corners, 5 % derate | 0 ns | 0.557 ns, 0.192 ns | | | flow (routed) |
 | Sequencer routing and antenna violations | 0 | 0, 0 | | | flow (routed) |
@@ -80,24 +80,24 @@ The rows below are held by `signoff/tempsense.toml` as the project's own, from t
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Array side current within 0.1 % after enable (R2-1) | 11 us | 5.86 us | 6.74 us | 5.16 us | startup |
-| Phase margin in hold with the ADC load (R2-2) | 55 deg | 86.5 | 87.6 | 85.5 | stability |
+| Phase margin in hold with the ADC load (R2-2) | 55 deg | 81.1 | 82.2 | 79.9 | stability |
 | Phase margin, vcm follower | 55 deg | 75.3 | 76.7 | 73.7 | stability |
 | Phase margin, array gate-line buffer | 55 deg | 90.4 | 90.4 | 90.5 | stability |
-| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.062 nA | 0.160 nA | 0.016 nA | wakeup |
-| Output at valid against its settled value (DR-8) | 0.25 C | 8.6e-6 C | 2.3e-5 C | 3.0e-5 C | wakeup |
-| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 1.082 mV | 0.896 mV | 1.294 mV | wakeup, second read, unmet |
+| CIN current from vcm drift at a sampling edge (DR-2) | 5 nA | 0.062 nA | 0.161 nA | 0.016 nA | wakeup |
+| Output at valid against its settled value (DR-8) | 0.25 C | 1.0e-5 C | 3.1e-5 C | 2.0e-5 C | wakeup |
+| Reference read R against -2 (COFF/CF) Vref (BG-1) | within 0.1 mV | 1.065 mV | 0.847 mV | 1.281 mV | wakeup, second read, unmet |
 | Lowest npn node, power-down edges and a 150 ns enable pulse (R3-8, R3-10) | -0.1 V | -0.049 V | -0.038 V | -0.059 V | wakeup |
 | CIN/CF, both sides (R3-1) | 5 within 0.1 % | 4.9996 | 4.9996 | 4.9995 | caps |
 | COFF/CF, both sides (R3-1) | 0.3 within 0.1 % | 0.30003 | 0.30003 | 0.30003 | caps |
 | Detector trip (R3-3) | 0.3 to 0.9 V | 0.598 V | 0.688 V | 0.503 V | supply_detector |
 | Detector current (R3-3) | 0.4 uA | 0.151 uA | 0.141 uA | 0.163 uA | supply_detector |
 | Dip to 0.3 V to shifters forced (R3-11) | 500 ns | 134 ns | 115 ns | 154 ns | supply_detector |
-| vdd current, vdd_logic absent (R3-3) | 1 uA | | | 0.033 uA | supply |
-| vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | 0.552 uA | supply |
-| valid low until a new read after a dip (R3-11) | 29 us | | | 30.05 us | supply |
-| Reads restarted after dips agree (R3-11) | 0.25 C | | | 7.9e-6 C | supply |
-| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.0054 C | | adc_load |
-| Hold output after two acquisitions | 0.05 C | | 7.3e-5 C | | adc_load |
+| vdd current, vdd_logic absent (R3-3) | 1 uA | | | no value (0.033 uA in the run of b864011) | supply, pending |
+| vdd current, 10 us vdd_logic ramp (R3-3) | 1 uA | | | no value (0.551 uA in the run of b864011) | supply, pending |
+| valid low until a new read after a dip (R3-11) | 29 us | | | no value (30.05 us in the run of b864011) | supply, pending |
+| Reads restarted after dips agree (R3-11) | 0.25 C | | | no value (7.9e-6 C in the run of b864011) | supply, pending |
+| ADC acquisition, 2 pF in 0.5 us | 0.05 C | | 0.012 C | | adc_load |
+| Hold output after two acquisitions | 0.05 C | | 1.2e-4 C | | adc_load |
 | Steering order through the d_cosim instance | 0 | 0 | 0 | 0 | cosim |
 | Bandgap trim code nearest 1.200 V at 27 C | 4 to 59 | 33 | 28 | 36 | bandgap_trim |
 | Bandgap trim code, 30 mismatch samples | 4 to 59 in every sample | 18 (sample 22) to 47 (sample 17) | | | bandgap_trim, 30 mismatch samples |
@@ -133,7 +133,7 @@ Two commands do all the set-up on a fresh machine with the tools of the build im
 
 ## 4. Run time
 
-The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone with an empty HOME. The last two runs, of commits 13275ef and 5acd524, had nothing beside them, gave the same figure for every row, and each ended with SIGNOFF PASS on array and npn_pair and SIGNOFF OPEN on tempsense, where 49 of the 51 items of the specification passed and 4 of the 4 planted faults were caught. The two open items are the slope row, pending as out of reach, and the reference read row, pending. The figures of section 2 are from them; the datasheet names the run of each of its own.
+The following times were measured on the 8-core build machine, from `/usr/bin/time -v` around `bash .ci/run` on a clean clone with an empty HOME, with nothing beside them. The figures of section 2 are from the run of commit a8f9487, the first with the capacitor network and the amplifier drawn and with the amplifier's final sizes. It ended with SIGNOFF PASS on amplifier, array, npn_pair and sc_network and SIGNOFF FAIL on tempsense: 45 of the 51 items of the specification passed, 4 of the 4 planted faults were caught, the slope and reference read rows stood pending, and the supply bench gave no value at fast_hot (its four rows are now pending, section 5). The run of b864011 before it, with 6 pF Miller capacitors, failed the ADC acquisition row (design note "Amplifier noise, attempts 1 to 3"). The datasheet names the run of each of its own figures.
 
 | Run | Wall | CPU |
 |---|---|---|
@@ -141,8 +141,10 @@ The following times were measured on the 8-core build machine, from `/usr/bin/ti
 | The same, commit 71aedd9 (since 6aa7ae2: the mismatch decks, one shared reader in the transfer and model benches, documents), nothing beside it | 34.9 min | 218.9 min (13,059.2 s user, 73.3 s system) |
 | The same, commit 13275ef (truncation tolerance 3 in the channel benches, huge pages), nothing beside it | 26.1 min | 149.8 min (8,928.7 s user, 58.4 s system) |
 | The same, commit 5acd524 (since 13275ef: documents, design notes, the pending list and the Makefile's mismatch target), nothing beside it | 22.0 min | 126.8 min (7,565.6 s user, 44.5 s system) |
+| The same, commit b864011 (capacitor network and amplifier drawn and extracted, amplifier with 6 pF Miller capacitors), nothing beside it | 23.3 min | 135.8 min (8,095.2 s user, 50.1 s system) |
+| The same, commit a8f9487 (4.5 pF Miller capacitors, stability bench from 1 kHz), nothing beside it | 26.7 min | 167.1 min (9,956.4 s user, 70.7 s system) |
 
-The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin; the runs of 13275ef and 5acd524 met it, by 0.2 and 23.2 min, and gave the same figure for every row. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
+The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin; the runs of 13275ef, 5acd524 and b864011 met it, and the run of a8f9487 did not, by 17.1 min. Its supply bench at fast_hot stopped early, so a whole run of that tree would take longer still. The drawn network and amplifier add their extracted capacitances to every channel read, and the causes of the rise between b864011 and a8f9487 have not been taken apart. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
 
 ## 5. Open items
 
