@@ -143,8 +143,9 @@ The following times were measured on the 8-core build machine, from `/usr/bin/ti
 | The same, commit 5acd524 (since 13275ef: documents, design notes, the pending list and the Makefile's mismatch target), nothing beside it | 22.0 min | 126.8 min (7,565.6 s user, 44.5 s system) |
 | The same, commit b864011 (capacitor network and amplifier drawn and extracted, amplifier with 6 pF Miller capacitors), nothing beside it | 23.3 min | 135.8 min (8,095.2 s user, 50.1 s system) |
 | The same, commit a8f9487 (4.5 pF Miller capacitors, stability bench from 1 kHz), nothing beside it | 26.7 min | 167.1 min (9,956.4 s user, 70.7 s system) |
+| The same, commit ed9160c (since a8f9487: the four supply rows pending, documents), nothing beside it | 22.6 min | 145.3 min (8,657.4 s user, 59.5 s system) |
 
-The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin; the runs of 13275ef, 5acd524 and b864011 met it, and the run of a8f9487 did not, by 17.1 min. Its supply bench at fast_hot stopped early, so a whole run of that tree would take longer still. The drawn network and amplifier add their extracted capacitances to every channel read, and the causes of the rise between b864011 and a8f9487 have not been taken apart. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
+The aim is 150 CPU min, so that a 2-core machine finishes inside the 120 minute limit with margin; the runs of 13275ef, 5acd524 and b864011 met it, the run of a8f9487 did not, by 17.1 min, and the run of ed9160c met it again at 145.3 min. It exited 0, with SIGNOFF PASS on amplifier, array, npn_pair and sc_network and SIGNOFF OPEN on tempsense (45 of 51 items passed, faults 4 of 4, the rest pending). Its supply bench at fast_hot stopped early, so a whole run of that tree would take longer still. The drawn network and amplifier add their extracted capacitances to every channel read, and the causes of the rise between b864011 and a8f9487 have not been taken apart. Runs of the same tree differ by a fifth on this machine from hour to hour (design note "CPU time of a channel read"), so the first two runs show how far a run can stray. A channel read of the transfer bench at tt spends over half its time in the PSP model of the MOS devices, 480 of about 880 of them in the 32 level shifters; with the bandgap and the six shifters of the trim code a read takes about a third more than without them. The channel is read once at each corner, by the transfer bench, which also gives the model agreement from those reads, and the model bench reads no channel, so its planted fault reruns only block benches. The channel benches take ngspice's truncation tolerance at 3 rather than the 1 that it sets for XSPICE devices, which cut a sixth of a read's Newton iterations and moved no row's figure by more than a tenth of its margin between the runs of 71aedd9 and 13275ef.
 
 ## 5. Open items
 
